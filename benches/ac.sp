@@ -3,14 +3,15 @@ ac: corner and peaking at codes 000, 100 and 111, normal mode
 * ac.sp                         Corner and peaking at three codes
 * ============================================================================
 
+.include spice/network.sp
 .include spice/filter.sp
 .include benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 vdd 0 vdd surround
 
-* supply and bias
+* supply and mode
 vdd   vdd 0 {vdd}
-iref  vdd ibias 20u
 vtm   tm  0 0
 
 * code pins
@@ -18,15 +19,9 @@ vc0   c0 0 0
 vc1   c1 0 0
 vc2   c2 0 0
 
-* source, 500 Ohm per side
+* differential source
 vsp   sp 0 dc {vdd/2} ac 0.5
 vsn   sn 0 dc {vdd/2} ac 0.5 180
-rsp   sp inp 500
-rsn   sn inn 500
-
-* ADC load, switch closed, and tester lines
-xadc outp outn vdd 0 vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 
 .control
 set num_threads=1

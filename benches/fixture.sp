@@ -1,8 +1,23 @@
 * ============================================================================
-* fixture.sp                    Bench loads around the filter
+* fixture.sp                    Bench surroundings of the filter
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* Bias, source impedance, ADC load and tester lines
+* ----------------------------------------------------------------------------
+* The bias reference follows the supply below its final value, so a supply
+* ramp starts it from zero.
+.subckt surround sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_on adc_onb vdd
+bref  vdd ibias i = 20u * min(1, max(0, v(vdd) / {vdd}))
+rsp   sp  inp 500
+rsn   sn  inn 500
+xadc  outp outn adc_on adc_onb vdd 0 adc_load
+xbus  atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
+.ends surround
+
+* ----------------------------------------------------------------------------
 * ADC sampling network, 2 pF per side behind a transmission gate
+* ----------------------------------------------------------------------------
 .subckt adc_load outp outn on onb vdd vss
 xswnp outp on  sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswpp outp onb sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -12,7 +27,9 @@ xcp   sp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcn   sn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends adc_load
 
-* tester lines, 500 Ohm and 5 pF each
+* ----------------------------------------------------------------------------
+* Tester lines, 500 Ohm and 5 pF each
+* ----------------------------------------------------------------------------
 .subckt tester_bus atb0 atb1 atb2 atb3 t0 t1 t2 t3 vss
 r0 atb0 t0 500
 r1 atb1 t1 500

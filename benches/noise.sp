@@ -5,26 +5,21 @@ noise: differential output noise at code 100, 1 kHz to 10 MHz
 * Integrated from .noise (ngspice has no periodic noise analysis). The
 * default solver is kept, because KLU breaks .noise.
 
+.include spice/network.sp
 .include spice/filter.sp
 .include benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 vdd 0 vdd surround
 
 vdd   vdd 0 {vdd}
-iref  vdd ibias 20u
 vtm   tm  0 0
 vc0   c0  0 0
 vc1   c1  0 0
 vc2   c2  0 {vdd}
 
 vsp   sp 0 dc {vdd/2} ac 1
-rsp   sp inp 500
-rsn   sn inn 500
 vsn   sn 0 {vdd/2}
-
-* ADC load, switch closed, and tester lines
-xadc outp outn vdd 0 vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 
 .control
 set num_threads=1

@@ -3,14 +3,15 @@ startup: settling of both outputs after a supply ramp from 0 V
 * startup.sp                    Power-up from 0 V
 * ============================================================================
 
+.include spice/network.sp
 .include spice/filter.sp
 .include benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 vdd 0 vdd surround
 
-* 2 us supply ramp, followed by the bias reference and the source
+* 2 us supply ramp; the bias reference and the source follow it
 vdd   vdd 0 pwl(0 0 2u {vdd})
-iref  vdd ibias pwl(0 0 2u 20u)
 vtm   tm  0 0
 vc0   c0  0 0
 vc1   c1  0 0
@@ -18,11 +19,6 @@ vc2   c2  0 pwl(0 0 2u {vdd})
 
 vsp   sp 0 pwl(0 0 2u {vdd/2})
 vsn   sn 0 pwl(0 0 2u {vdd/2})
-rsp   sp inp 500
-rsn   sn inn 500
-
-xadc outp outn vdd 0 vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 
 .control
 set num_threads=1

@@ -5,13 +5,14 @@ startup_latch: recovery from the latched state, supply already up
 * Both op-amps start with their outputs at 0 V and their first-stage
 * outputs at VDD, the state that PMOS loads alone would hold.
 
+.include spice/network.sp
 .include spice/filter.sp
 .include benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 vdd 0 vdd surround
 
 vdd   vdd 0 {vdd}
-iref  vdd ibias 20u
 vtm   tm  0 0
 vc0   c0  0 0
 vc1   c1  0 0
@@ -19,11 +20,6 @@ vc2   c2  0 {vdd}
 
 vsp   sp 0 {vdd/2}
 vsn   sn 0 {vdd/2}
-rsp   sp inp 500
-rsn   sn inn 500
-
-xadc outp outn vdd 0 vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 
 .ic v(outp)=0 v(outn)=0 v(xdut.o1p)=0 v(xdut.o1n)=0
 + v(xdut.xoa1.midp)={vdd} v(xdut.xoa1.midn)={vdd}

@@ -7,25 +7,35 @@ stb: loop gain of both op-amps, differential and common mode, codes 000 and 111
 * T = (Tv*Ti - 1) / (Tv + Ti + 2), Tv = -v(amp)/v(load), Ti = i(amp)/i(load),
 * written over i(load) = 1 - i(amp) so that a gate-only load cannot divide
 * by zero.
-* Every loop is broken at the op-amp's own output probes, which sit between
-* the output stage and everything it drives, the CMFB sense included.
+* Every loop is broken between an op-amp's outputs and everything they
+* drive, its own CMFB sense inputs included, so the probes sit in the bench
+* and the op-amp cell holds none.
 * Opened there, the first op-amp leaves a positive differential path
 * through the second op-amp, the feedback bank and the damping bank, so its
 * differential loop gain starts near -180 degrees and is read so.
 * Modes: 0 normal with the ADC switch closed, 1 normal with it open, 2 test.
 
-.include spice/filter.sp
+.include spice/network.sp
 .include benches/fixture.sp
 
 .subckt stb_rig vdd c0 c1 c2 tm adc_on adc_onb
-xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
-iref vdd ibias 20u
+xnet inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3
++    vg1p vg1n o1p o1n vg2p vg2n ib1 ib2 vcm vdd 0 network
+xoa1 vg1p vg1n a1p a1n o1p o1n vcm ib1 vdd 0 opamp
+xoa2 vg2p vg2n a2p a2n outp outn vcm ib2 vdd 0 opamp
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_on adc_onb vdd surround
 vsp  sp 0 {vdd/2}
 vsn  sn 0 {vdd/2}
-rsp  sp inp 500
-rsn  sn inn 500
-xadc outp outn adc_on adc_onb vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
+
+* loop probes, load side first
+vp1p o1p  a1p dc 0 ac 0
+vp1n o1n  a1n dc 0 ac 0
+ip1p 0    o1p dc 0 ac 0
+ip1n 0    o1n dc 0 ac 0
+vp2p outp a2p dc 0 ac 0
+vp2n outn a2n dc 0 ac 0
+ip2p 0    outp dc 0 ac 0
+ip2n 0    outn dc 0 ac 0
 .ends stb_rig
 
 xrigv vdd c0 c1 c2 tm adc_on adc_onb stb_rig
@@ -68,56 +78,56 @@ foreach code 0 7
     set idx = $&idx
 
     * opamp1, differential: antisymmetric injection
-    alter @v.xrigv.xdut.xoa1.vprp[acmag] = 1
-    alter @v.xrigv.xdut.xoa1.vprn[acmag] = 1
-    alter @v.xrigv.xdut.xoa1.vprn[acphase] = 180
-    alter @i.xrigi.xdut.xoa1.iprp[acmag] = 1
-    alter @i.xrigi.xdut.xoa1.iprn[acmag] = 1
-    alter @i.xrigi.xdut.xoa1.iprn[acphase] = 180
+    alter @v.xrigv.vp1p[acmag] = 1
+    alter @v.xrigv.vp1n[acmag] = 1
+    alter @v.xrigv.vp1n[acphase] = 180
+    alter @i.xrigi.ip1p[acmag] = 1
+    alter @i.xrigi.ip1n[acmag] = 1
+    alter @i.xrigi.ip1n[acphase] = 180
     ac dec 20 1 2g
-    let tv = -(v(xrigv.xdut.xoa1.dp) - v(xrigv.xdut.xoa1.dn)) / (v(xrigv.xdut.o1p) - v(xrigv.xdut.o1n))
-    let iamp = (i(v.xrigi.xdut.xoa1.vprp) - i(v.xrigi.xdut.xoa1.vprn)) / 2
+    let tv = -(v(xrigv.a1p) - v(xrigv.a1n)) / (v(xrigv.o1p) - v(xrigv.o1n))
+    let iamp = (i(v.xrigi.vp1p) - i(v.xrigi.vp1n)) / 2
     let t = (tv * iamp - 1 + iamp) / (tv * (1 - iamp) + 2 - iamp)
     wrdata oa1dm$idx t
 
     * opamp1, common mode: symmetric injection
-    alter @v.xrigv.xdut.xoa1.vprn[acphase] = 0
-    alter @i.xrigi.xdut.xoa1.iprn[acphase] = 0
+    alter @v.xrigv.vp1n[acphase] = 0
+    alter @i.xrigi.ip1n[acphase] = 0
     ac dec 20 1 2g
-    let tv = -(v(xrigv.xdut.xoa1.dp) + v(xrigv.xdut.xoa1.dn)) / (v(xrigv.xdut.o1p) + v(xrigv.xdut.o1n))
-    let iamp = (i(v.xrigi.xdut.xoa1.vprp) + i(v.xrigi.xdut.xoa1.vprn)) / 2
+    let tv = -(v(xrigv.a1p) + v(xrigv.a1n)) / (v(xrigv.o1p) + v(xrigv.o1n))
+    let iamp = (i(v.xrigi.vp1p) + i(v.xrigi.vp1n)) / 2
     let t = (tv * iamp - 1 + iamp) / (tv * (1 - iamp) + 2 - iamp)
     wrdata oa1cm$idx t
-    alter @v.xrigv.xdut.xoa1.vprp[acmag] = 0
-    alter @v.xrigv.xdut.xoa1.vprn[acmag] = 0
-    alter @i.xrigi.xdut.xoa1.iprp[acmag] = 0
-    alter @i.xrigi.xdut.xoa1.iprn[acmag] = 0
+    alter @v.xrigv.vp1p[acmag] = 0
+    alter @v.xrigv.vp1n[acmag] = 0
+    alter @i.xrigi.ip1p[acmag] = 0
+    alter @i.xrigi.ip1n[acmag] = 0
 
     * opamp2, differential: antisymmetric injection
-    alter @v.xrigv.xdut.xoa2.vprp[acmag] = 1
-    alter @v.xrigv.xdut.xoa2.vprn[acmag] = 1
-    alter @v.xrigv.xdut.xoa2.vprn[acphase] = 180
-    alter @i.xrigi.xdut.xoa2.iprp[acmag] = 1
-    alter @i.xrigi.xdut.xoa2.iprn[acmag] = 1
-    alter @i.xrigi.xdut.xoa2.iprn[acphase] = 180
+    alter @v.xrigv.vp2p[acmag] = 1
+    alter @v.xrigv.vp2n[acmag] = 1
+    alter @v.xrigv.vp2n[acphase] = 180
+    alter @i.xrigi.ip2p[acmag] = 1
+    alter @i.xrigi.ip2n[acmag] = 1
+    alter @i.xrigi.ip2n[acphase] = 180
     ac dec 20 1 2g
-    let tv = -(v(xrigv.xdut.xoa2.dp) - v(xrigv.xdut.xoa2.dn)) / (v(xrigv.outp) - v(xrigv.outn))
-    let iamp = (i(v.xrigi.xdut.xoa2.vprp) - i(v.xrigi.xdut.xoa2.vprn)) / 2
+    let tv = -(v(xrigv.a2p) - v(xrigv.a2n)) / (v(xrigv.outp) - v(xrigv.outn))
+    let iamp = (i(v.xrigi.vp2p) - i(v.xrigi.vp2n)) / 2
     let t = (tv * iamp - 1 + iamp) / (tv * (1 - iamp) + 2 - iamp)
     wrdata oa2dm$idx t
 
     * opamp2, common mode: symmetric injection
-    alter @v.xrigv.xdut.xoa2.vprn[acphase] = 0
-    alter @i.xrigi.xdut.xoa2.iprn[acphase] = 0
+    alter @v.xrigv.vp2n[acphase] = 0
+    alter @i.xrigi.ip2n[acphase] = 0
     ac dec 20 1 2g
-    let tv = -(v(xrigv.xdut.xoa2.dp) + v(xrigv.xdut.xoa2.dn)) / (v(xrigv.outp) + v(xrigv.outn))
-    let iamp = (i(v.xrigi.xdut.xoa2.vprp) + i(v.xrigi.xdut.xoa2.vprn)) / 2
+    let tv = -(v(xrigv.a2p) + v(xrigv.a2n)) / (v(xrigv.outp) + v(xrigv.outn))
+    let iamp = (i(v.xrigi.vp2p) + i(v.xrigi.vp2n)) / 2
     let t = (tv * iamp - 1 + iamp) / (tv * (1 - iamp) + 2 - iamp)
     wrdata oa2cm$idx t
-    alter @v.xrigv.xdut.xoa2.vprp[acmag] = 0
-    alter @v.xrigv.xdut.xoa2.vprn[acmag] = 0
-    alter @i.xrigi.xdut.xoa2.iprp[acmag] = 0
-    alter @i.xrigi.xdut.xoa2.iprn[acmag] = 0
+    alter @v.xrigv.vp2p[acmag] = 0
+    alter @v.xrigv.vp2n[acmag] = 0
+    alter @i.xrigi.ip2p[acmag] = 0
+    alter @i.xrigi.ip2n[acmag] = 0
   end
 end
 .endc

@@ -5,13 +5,14 @@ supply: idle supply current at code 100
 * The current is averaged at the end of a transient, not taken from .op,
 * because a failed operating point would pass silently into the transient.
 
+.include spice/network.sp
 .include spice/filter.sp
 .include benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 vdd 0 vdd surround
 
 vdd   vdd 0 pwl(0 0 1u {vdd})
-iref  vdd ibias 20u
 vtm   tm  0 0
 vc0   c0  0 0
 vc1   c1  0 0
@@ -19,12 +20,6 @@ vc2   c2  0 pwl(0 0 1u {vdd})
 
 vsp   sp 0 pwl(0 0 1u {vdd/2})
 vsn   sn 0 pwl(0 0 1u {vdd/2})
-rsp   sp inp 500
-rsn   sn inn 500
-
-* ADC load, switch closed, and tester lines
-xadc outp outn vdd 0 vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 
 .control
 set num_threads=1

@@ -38,30 +38,25 @@ EDGE_NS = 0.5
 # ----------------------------------------------------------------------------
 
 def bench(code_lines: str, test_mode: str, adc_on: bool, source: str) -> str:
-    """Filter, supply, source impedance, ADC load and tester lines."""
+    """Filter, supply and the bench surroundings."""
     adc_gate = f"{VDD}" if adc_on else "0"
     adc_gate_n = "0" if adc_on else f"{VDD}"
     return f"""
 .include {HEADER}
 .include {NETLIST}
+.include {ROOT}/spice/network.sp
 .include {ROOT}/spice/filter.sp
 .include {ROOT}/benches/fixture.sp
 
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_g adc_gn vdd surround
 
 vdd   vdd 0 {VDD}
-iref  vdd ibias 20u
+vadc  adc_g  0 {adc_gate}
+vadcn adc_gn 0 {adc_gate_n}
 {test_mode}
 {code_lines}
 {source}
-rsp   sp inp 500
-rsn   sn inn 500
-
-* ADC load and tester lines
-xadc outp outn adc_g adc_gn vdd 0 adc_load
-xbus atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
-vadc  adc_g  0 {adc_gate}
-vadcn adc_gn 0 {adc_gate_n}
 """
 
 
@@ -202,7 +197,7 @@ def measured(log: str, name: str) -> float:
 def corner_at(name: str, code: int, mode: str) -> float:
     """Corner in MHz: 'test' reads atb out against atb in, else the output pins."""
     test = mode == "test"
-    ratio = "(v(t2) - v(t3)) / (v(t0) - v(t1))" if test else \
+    ratio = "(v(xsur.t2) - v(xsur.t3)) / (v(xsur.t0) - v(xsur.t1))" if test else \
         "(v(outp) - v(outn)) / (v(inp) - v(inn))"
     text = f"""trim {name}: corner at code {code:03b}, {mode}
 {bench(dc_code(code), f"vtm tm 0 {VDD if test else 0}", adc_on=mode == "closed", source=ac_source())}

@@ -2,7 +2,7 @@
 * opamp.sp                 Fully differential two-stage Miller op-amp
 * ============================================================================
 
-.subckt opamp inp inn outp outn vcm ib vdd vss
+.subckt opamp inp inn outp outn sensep sensen vcm ib vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias mirrors
@@ -11,8 +11,8 @@
 * the tails in saturation at ss and 125 C with the inputs at 0.81 V.
 xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8     w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; 20 uA reference diode
 xtail    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=240  l=2    nf=20  ad=34.8  as=38.28 pd=245.8 ps=270.4  ; 200 uA, input pair gm for GBW and noise
-xsinkp   dp     ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
-xsinkn   dn     ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
+xsinkp   outp   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
+xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -25,31 +25,26 @@ xloadn   midn   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=96   l=4    nf=
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-xdrvp    dp     midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
-xdrvn    dn     midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
-
-* Loop probes, zero-valued. Every differential and common-mode loop passes
-* here, the CMFB sense included, so the stability bench breaks them here.
-vprp     outp   dp     dc 0 ac 0
-vprn     outn   dn     dc 0 ac 0
-iprp     0      outp   dc 0 ac 0
-iprn     0      outn   dc 0 ac 0
+xdrvp    outp   midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
+xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
 xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=1.41 l=3.1                                         ; 1 kOhm, LHP zero near crossover
 xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=1.41 l=3.1                                         ; 1 kOhm, LHP zero near crossover
-xccp     zp     dp                 sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
-xccn     zn     dn                 sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
+xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
+xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------------
-xsensep  outp   sense  vss         sky130_fd_pr__res_high_po  w=1.41 l=129                                         ; 30 kOhm, light differential load
-xsensen  outn   sense  vss         sky130_fd_pr__res_high_po  w=1.41 l=129                                         ; 30 kOhm, light differential load
-xcsensep outp   sense              sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        ; 0.5 pF, bypasses sense node pole
-xcsensen outn   sense              sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        ; 0.5 pF, bypasses sense node pole
+* The sense inputs have pins of their own. The filter ties them to the
+* outputs, and the stability bench breaks the loops outside the cell.
+xsensep  sensep sense  vss         sky130_fd_pr__res_high_po  w=1.41 l=129                                         ; 30 kOhm, light differential load
+xsensen  sensen sense  vss         sky130_fd_pr__res_high_po  w=1.41 l=129                                         ; 30 kOhm, light differential load
+xcsensep sensep sense             sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        ; 0.5 pF, bypasses sense node pole
+xcsensen sensen sense             sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        ; 0.5 pF, bypasses sense node pole
 xerrs    cgate  sense  etails vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=1.2  nf=4   ad=4.64  as=6.96  pd=33.16 ps=49.74  ; low Vgs keeps its tail saturated
 xerrr    dump   vcm    etailr vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=1.2  nf=4   ad=4.64  as=6.96  pd=33.16 ps=49.74  ; low Vgs keeps its tail saturated
 xetails  etails ib     vss    vss  sky130_fd_pr__nfet_01v8     w=60   l=2    nf=5   ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA, half the load current
