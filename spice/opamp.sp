@@ -49,8 +49,15 @@ xerrs    cgate  sense  etails vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=1.2  nf=
 xerrr    dump   vcm    etailr vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=1.2  nf=4   ad=4.64  as=6.96  pd=33.16 ps=49.74  ; low Vgs keeps its tail saturated
 xetails  etails ib     vss    vss  sky130_fd_pr__nfet_01v8     w=60   l=2    nf=5   ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA, half the load current
 xetailr  etailr ib     vss    vss  sky130_fd_pr__nfet_01v8     w=60   l=2    nf=5   ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA, half the load current
-xcdiode  cgate  cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; half a load, mirror ratio 2
-xdump    dump   dump   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; matches xcdiode for balance
+
+* The loads sit at the second stage's Vsg, about 0.41 V below VDD, while a
+* plain diode would sit at its own 0.67 V. The drain resistor drops the
+* difference, so the diode copies the loads' operating point and leaves no
+* current mismatch for the CMFB to correct.
+xcdiode  cdrain cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; half a load, mirror ratio 2
+xcdrop   cdrain cgate  vss         sky130_fd_pr__res_high_po  w=1.41 l=21.4                                        ; 5.2 kOhm, 0.26 V at 50 uA
+xdump    ddrain dump   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; matches xcdiode for balance
+xddrop   ddrain dump   vss         sky130_fd_pr__res_high_po  w=1.41 l=21.4                                        ; matches xcdrop
 
 * The error amplifier is degenerated to hold the CM crossover near 4 MHz,
 * below the pole of the large load gates. The capacitor returns its gain
