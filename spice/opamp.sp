@@ -19,8 +19,8 @@ xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=
 * ----------------------------------------------------------------------------
 xinp     midp   inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=3    nf=12  ad=17.4  as=20.3  pd=123.5 ps=144.1  ; 360 um2 for offset, L for gain
 xinn     midn   inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=120  l=3    nf=12  ad=17.4  as=20.3  pd=123.5 ps=144.1  ; 360 um2 for offset, L for gain
-xloadp   midp   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=96   l=4    nf=8   ad=13.92 as=17.4  pd=98.32 ps=122.9  ; low gm and 384 um2 for offset
-xloadn   midn   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=96   l=4    nf=8   ad=13.92 as=17.4  pd=98.32 ps=122.9  ; low gm and 384 um2 for offset
+xloadp   midp   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=192  l=2    nf=16  ad=27.84 as=31.32 pd=195.5 ps=219.9  ; Vsg equal to xdrvp's, 384 um2 for offset
+xloadn   midn   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=192  l=2    nf=16  ad=27.84 as=31.32 pd=195.5 ps=219.9  ; Vsg equal to xdrvp's, 384 um2 for offset
 
 * ----------------------------------------------------------------------------
 * Second stage
@@ -50,14 +50,11 @@ xerrr    dump   vcm    etailr vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=1.2  nf=
 xetails  etails ib     vss    vss  sky130_fd_pr__nfet_01v8     w=60   l=2    nf=5   ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA, half the load current
 xetailr  etailr ib     vss    vss  sky130_fd_pr__nfet_01v8     w=60   l=2    nf=5   ad=10.44 as=10.44 pd=73.74 ps=73.74  ; 50 uA, half the load current
 
-* The loads sit at the second stage's Vsg, about 0.41 V below VDD, while a
-* plain diode would sit at its own 0.67 V. The drain resistor drops the
-* difference, so the diode copies the loads' operating point and leaves no
-* current mismatch for the CMFB to correct.
-xcdiode  cdrain cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; half a load, mirror ratio 2
-xcdrop   cdrain cgate  vss         sky130_fd_pr__res_high_po  w=1.41 l=21.4                                        ; 5.2 kOhm, 0.26 V at 50 uA
-xdump    ddrain dump   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    nf=4   ad=6.96  as=10.44 pd=49.16 ps=73.74  ; matches xcdiode for balance
-xddrop   ddrain dump   vss         sky130_fd_pr__res_high_po  w=1.41 l=21.4                                        ; matches xcdrop
+* The loads are sized so that their Vsg equals the second stage's, which
+* sets their Vsd. The diode then sits at the loads' operating point, and no
+* current mismatch is left for the CMFB to correct.
+xcdiode  cgate  cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=96   l=2    nf=8   ad=13.92 as=17.4  pd=98.32 ps=122.9  ; half a load, mirror ratio 2
+xdump    dump   dump   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=96   l=2    nf=8   ad=13.92 as=17.4  pd=98.32 ps=122.9  ; matches xcdiode for balance
 
 * The error amplifier is degenerated to hold the CM crossover near 4 MHz,
 * below the pole of the large load gates. The capacitor returns its gain
