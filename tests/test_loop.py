@@ -1,5 +1,5 @@
 # ============================================================================
-# test_loop.py                  Tests of the phase margin extractor
+# test_loop.py                  Tests of the phase and gain margin extractors
 # ============================================================================
 
 import math
@@ -9,7 +9,7 @@ import pytest
 
 from helpers import CASES, edit_line, figure, write_ac
 from vantune.cli import main
-from vantune.loop import LoopError, phase_margin_deg, worst
+from vantune.loop import LoopError, gain_margin_db, phase_margin_deg, worst
 
 SWEEP = np.logspace(3, 10, 701)
 DC_GAIN = 1000.0
@@ -341,3 +341,190 @@ def test_command_needs_a_file(capsys):
         main(["margin", "pm_deg"])
     assert caught.value.code != 0
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Gain margin of known loops
+# ----------------------------------------------------------------------------
+
+THREE_POLE = 1e6
+
+
+def three_pole_margin_db(dc_gain):
+    # A0 / (1 + jf/p)^3 reaches -180 deg at sqrt(3) p, where |T| is A0 / 8
+    return 20.0 * math.log10(8.0 / dc_gain)
+
+
+def inverted_three_pole_loop_gain(frequency, dc_gain=DC_GAIN):
+    return inverted_loop_gain(frequency, FIRST_POLE, SECOND_POLE) / (
+        1.0 + 1j * np.asarray(frequency) / SECOND_POLE
+    )
+
+
+def points(phase_deg, magnitude):
+    frequency = 10.0 ** np.arange(len(phase_deg))
+    return frequency, np.asarray(magnitude) * np.exp(1j * np.radians(phase_deg))
+
+
+@pytest.mark.parametrize("dc_gain, expected", [(4.0, 6.0206), (2.0, 12.0412)])
+def test_three_poles_gain_margin(dc_gain, expected):
+    assert three_pole_margin_db(dc_gain) == pytest.approx(expected, abs=1e-4)
+    margin = gain_margin_db(SWEEP, loop_gain(SWEEP, [THREE_POLE] * 3, dc_gain))
+    assert margin == pytest.approx(expected, abs=2e-3)
+
+
+def test_inverted_start_gain_margin():
+    # phase -180 + atan(f/p1) - 2 atan(f/p2) is back at -180 where
+    # f^2 = p2^2 (1 - 2 p1/p2)
+    crossing = SECOND_POLE * math.sqrt(1.0 - 2.0 * FIRST_POLE / SECOND_POLE)
+    magnitude = DC_GAIN / (
+        math.sqrt(1.0 + (crossing / FIRST_POLE) ** 2) * (1.0 + (crossing / SECOND_POLE) ** 2)
+    )
+    expected = -20.0 * math.log10(magnitude)
+    assert expected == pytest.approx(6.0032, abs=1e-4)
+    gain = inverted_three_pole_loop_gain(SWEEP)
+    assert gain_margin_db(SWEEP, gain, inverted_start=True) == pytest.approx(expected, abs=2e-3)
+
+
+def test_inverted_start_is_not_a_crossing():
+    # Two poles only come back to -180 deg at infinite frequency.
+    gain = inverted_loop_gain(SWEEP, FIRST_POLE, SECOND_POLE)
+    with pytest.raises(LoopError, match="does not cross -180"):
+        gain_margin_db(SWEEP, gain, inverted_start=True)
+
+
+@pytest.mark.parametrize("offset_deg", [2.0, -2.0])
+def test_inverted_start_either_side_of_the_axis(offset_deg):
+    # -182 deg starts just past the axis, so the phase crosses it below crossover
+    gain = inverted_three_pole_loop_gain(SWEEP) * np.exp(1j * math.radians(offset_deg))
+    margin = gain_margin_db(SWEEP, gain, inverted_start=True)
+    assert 4.0 < margin < 8.0
+
+
+def test_gain_margin_needs_the_flag():
+    with pytest.raises(LoopError, match="expected 0"):
+        gain_margin_db(SWEEP, inverted_three_pole_loop_gain(SWEEP))
+
+
+def test_gain_margin_interpolation_in_log_frequency():
+    # -20 dB at -170 deg and -40 dB at -190 deg cross halfway, at -30 dB
+    frequency, gain = points([0.0, -90.0, -170.0, -190.0], [100.0, 10.0, 0.1, 0.01])
+    assert gain_margin_db(frequency, gain) == pytest.approx(30.0, abs=1e-9)
+
+    # -200 deg moves the crossing a third of the way
+    frequency, gain = points([0.0, -90.0, -170.0, -200.0], [100.0, 10.0, 0.1, 0.01])
+    assert gain_margin_db(frequency, gain) == pytest.approx(20.0 + 20.0 / 3.0, abs=1e-9)
+
+
+def test_gain_margin_crossing_on_a_point():
+    frequency, gain = points([0.0, -90.0, -180.0, -200.0], [100.0, 10.0, 0.2, 0.01])
+    assert gain_margin_db(frequency, gain) == pytest.approx(-20.0 * math.log10(0.2), abs=1e-9)
+
+
+def test_gain_margin_crossing_in_the_crossover_step():
+    # crossover halfway from 10 Hz to 100 Hz, the axis at 90/110 of the way
+    frequency, gain = points([0.0, -90.0, -200.0, -220.0], [100.0, 10.0, 0.1, 0.01])
+    assert gain_margin_db(frequency, gain) == pytest.approx(40.0 * 90.0 / 110.0 - 20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "magnitude",
+    [[100.0, 10.0, 0.3, 0.3, 0.1, 0.1], [100.0, 10.0, 0.1, 0.1, 0.3, 0.3]],
+    ids=["largest_first", "largest_last"],
+)
+def test_gain_margin_takes_the_largest_crossing(magnitude):
+    frequency, gain = points([0.0, -90.0, -170.0, -190.0, -170.0, -190.0], magnitude)
+    assert gain_margin_db(frequency, gain) == pytest.approx(-20.0 * math.log10(0.3), abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Gain margin refused
+# ----------------------------------------------------------------------------
+
+THREE_POLES       = loop_gain(SWEEP, [THREE_POLE] * 3, 4.0)
+BEFORE_CROSSING   = np.logspace(3, 6.2, 321)
+SHORT_THREE_POLES = loop_gain(BEFORE_CROSSING, [THREE_POLE] * 3, 4.0)
+
+
+@pytest.mark.parametrize(
+    "frequency, gain, match",
+    [
+        pytest.param(SWEEP,           TWO_POLES,                          "does not cross -180",     id="two_poles"),
+        pytest.param(BEFORE_CROSSING, SHORT_THREE_POLES,                  "does not cross -180",     id="sweep_ending_before_crossing"),
+        pytest.param(SWEEP,           loop_gain(SWEEP, [1e6] * 3),        "does not cross -180",     id="crossing_below_crossover"),
+        pytest.param(*points([0.0, -175.0, -190.0, -200.0], [100.0, 10.0, 0.1, 0.01]),
+                                                                          "does not cross -180",     id="crossing_just_below_crossover"),
+        pytest.param(*points([0.0, -90.0, -150.0, -180.0, -200.0], [100.0, 10.0, 0.5, 2.0, 0.1]),
+                                                                          "risen past 1",            id="gain_back_above_1"),
+        pytest.param(SWEEP,           -THREE_POLES,                       "sign is wrong",           id="inverted_sign"),
+        pytest.param(SWEEP[::-1],     THREE_POLES[::-1],                  "ascending",               id="descending_frequency"),
+        pytest.param(NAN_END,         THREE_POLES,                        "frequency is not finite", id="non_finite_frequency"),
+        pytest.param(SWEEP,           THREE_POLES[:-1],                   "equal length",            id="length_mismatch"),
+        pytest.param(SWEEP + 0j,      THREE_POLES,                        "real",                    id="complex_frequency"),
+        pytest.param(SWEEP[:2],       THREE_POLES[:2],                    "at least 3",              id="two_points"),
+        pytest.param([1.0, 2.0, 3.0], [10.0, 0.5, 0.0],                   "phase is undefined",      id="zero_gain_above_crossover"),
+        pytest.param([1.0, 2.0, 3.0], [10.0, 0.0, 0.1],                   "interpolated",            id="zero_gain_at_crossover"),
+        pytest.param([1.0, 2.0, 3.0], [0.5, 0.2, 0.1],                    "lowest frequency",        id="no_gain"),
+    ],
+)
+def test_gain_margin_refused(frequency, gain, match):
+    with pytest.raises(LoopError, match=match):
+        gain_margin_db(frequency, gain)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, complex(1.0, math.nan)])
+def test_gain_margin_non_finite_loop_gain(bad):
+    gain = THREE_POLES.copy()
+    gain[400] = bad
+    with pytest.raises(LoopError, match="loop gain is not finite at point 400"):
+        gain_margin_db(SWEEP, gain)
+
+
+# ----------------------------------------------------------------------------
+# Gain margin command
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_margin_command_prints_the_worst_file(tmp_path, run, order):
+    low = write_loop_gain(tmp_path / "ss.txt", SWEEP, THREE_POLES)
+    high = write_loop_gain(tmp_path / "tt.txt", SWEEP, loop_gain(SWEEP, [THREE_POLE] * 3, 2.0))
+    files = [str(low), str(high)][::order]
+    status, out, err = run(["gain-margin", "gm_db", *files])
+    assert status == 0 and err == ""
+    assert figure(out, "gm_db") == pytest.approx(6.0206, abs=2e-3)
+
+
+def test_gain_margin_command_inverted_start(tmp_path, run):
+    path = write_loop_gain(tmp_path / "oa1dm0", SWEEP, inverted_three_pole_loop_gain(SWEEP))
+    status, out, err = run(["gain-margin", "gm_db", str(path), "--inverted-start"])
+    assert status == 0, err
+    assert figure(out, "gm_db") == pytest.approx(6.0032, abs=2e-3)
+
+    status, out, err = run(["gain-margin", "gm_db", str(path)])
+    assert status != 0 and out == "" and "expected 0" in err
+
+
+def test_gain_margin_command_no_crossing_names_the_file(tmp_path, refused):
+    good = write_loop_gain(tmp_path / "tt.txt", SWEEP, THREE_POLES)
+    path = write_loop_gain(tmp_path / "ff.txt", SWEEP, TWO_POLES)
+    err = refused(["gain-margin", "gm_db", str(good), str(path)])
+    assert str(path) in err and "does not cross -180" in err
+
+
+def test_gain_margin_command_garbled_file(tmp_path, refused):
+    good = write_loop_gain(tmp_path / "tt.txt", SWEEP, THREE_POLES)
+    path = write_loop_gain(tmp_path / "ss.txt", SWEEP, THREE_POLES)
+    edit_line(path, 300, "e", "E-")
+    err = refused(["gain-margin", "gm_db", str(good), str(path)])
+    assert str(path) in err and "line 301" in err
+
+
+def test_gain_margin_command_missing_file(tmp_path, refused):
+    good = write_loop_gain(tmp_path / "tt.txt", SWEEP, THREE_POLES)
+    err = refused(["gain-margin", "gm_db", str(good), str(tmp_path / "absent.txt")])
+    assert "absent.txt" in err
+
+
+def test_gain_margin_command_refuses_bad_name(tmp_path, refused):
+    path = write_loop_gain(tmp_path / "tt.txt", SWEEP, THREE_POLES)
+    assert "9gm" in refused(["gain-margin", "9gm", str(path)])

@@ -8,7 +8,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from vantune.loop import LoopError, phase_margin_deg, worst
+from vantune.loop import LoopError, gain_margin_db, phase_margin_deg, worst
 from vantune.response import corner
 from vantune.thd import thd_db
 from vantune.wrdata import Wrdata, read_wrdata
@@ -91,7 +91,7 @@ def _thd(arguments) -> list[str]:
     return [_figure(arguments.name, thd_db(data.scale, signals[0], f0, negative=negative))]
 
 
-def _margin(arguments) -> list[str]:
+def _worst_margin(arguments, extract) -> list[str]:
     if not _NAME.fullmatch(arguments.name):
         raise ValueError(f"name '{arguments.name}' is not a valid figure name")
 
@@ -102,10 +102,18 @@ def _margin(arguments) -> list[str]:
 
         # Several files are read at once, so the error names the one at fault.
         try:
-            margins.append(phase_margin_deg(data.scale, loop_gain, arguments.inverted_start))
+            margins.append(extract(data.scale, loop_gain, arguments.inverted_start))
         except LoopError as error:
             raise LoopError(f"{data.path}: {error}") from None
     return [_figure(arguments.name, worst(margins))]
+
+
+def _margin(arguments) -> list[str]:
+    return _worst_margin(arguments, phase_margin_deg)
+
+
+def _gain_margin(arguments) -> list[str]:
+    return _worst_margin(arguments, gain_margin_db)
 
 
 # ----------------------------------------------------------------------------
@@ -130,16 +138,20 @@ def _parser() -> argparse.ArgumentParser:
     thd.add_argument("name", nargs="?", default="thd_db", help="figure name (thd_db)")
     thd.set_defaults(handler=_thd)
 
-    margin = commands.add_parser("margin", help="worst phase margin of probed loop gains")
-    margin.add_argument("name", help="figure name")
-    margin.add_argument(
-        "files", metavar="FILE", nargs="+", help="wrdata file with frequency and the complex T"
-    )
-    margin.add_argument(
-        "--inverted-start", action="store_true",
-        help="T starts near -180 deg, the break leaving a positive loop closed",
-    )
-    margin.set_defaults(handler=_margin)
+    for command, handler, about in (
+        ("margin",      _margin,      "worst phase margin of probed loop gains"),
+        ("gain-margin", _gain_margin, "worst gain margin of probed loop gains"),
+    ):
+        margin = commands.add_parser(command, help=about)
+        margin.add_argument("name", help="figure name")
+        margin.add_argument(
+            "files", metavar="FILE", nargs="+", help="wrdata file with frequency and the complex T"
+        )
+        margin.add_argument(
+            "--inverted-start", action="store_true",
+            help="T starts near -180 deg, the break leaving a positive loop closed",
+        )
+        margin.set_defaults(handler=handler)
     return parser
 
 
