@@ -1,5 +1,5 @@
 # ============================================================================
-# stb_post.sh                   Worst phase margin of each loop and code
+# stb_post.sh                   Worst phase and gain margin of each loop
 # ============================================================================
 set -e
 cd "$SIGNOFF_DIR"
@@ -9,7 +9,12 @@ for stage in 1 2; do
     # path through the second closed, so its loop gain starts at -180 deg.
     flag=""
     [ "$stage$loop" = "1dm" ] && flag="--inverted-start"
-    python3 -m vantune margin "pm_oa${stage}_${loop}_000_deg" oa${stage}${loop}0 oa${stage}${loop}1 oa${stage}${loop}2 $flag
-    python3 -m vantune margin "pm_oa${stage}_${loop}_111_deg" oa${stage}${loop}70 oa${stage}${loop}71 oa${stage}${loop}72 $flag
+    for code in 000 111; do
+      prefix=oa${stage}${loop}
+      [ $code = 111 ] && prefix=oa${stage}${loop}7
+      files="${prefix}0 ${prefix}1 ${prefix}2"
+      python3 -m vantune margin "pm_oa${stage}_${loop}_${code}_deg" $files $flag
+      python3 -m vantune gain-margin "gm_oa${stage}_${loop}_${code}_db" $files $flag
+    done
   done
 done
