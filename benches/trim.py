@@ -285,11 +285,12 @@ def main() -> int:
     difference = max(abs(closed - f3db_test), abs(opened - f3db_test)) / f3db_test * 100
     thd = thd_at(final["code"])
 
-    print(f"code = {code}")
+    # Codes are printed as bits in a plain line, because every "name = number"
+    # line is read as a figure and 100 would read as one hundred.
+    print(f"searched code {code:03b}, reloaded code {final['code']:03b}")
     print(f"strobes = {len(strobes)}")
     print(f"done = {pins['done']}")
     print(f"out_of_range = {pins['oor']}")
-    print(f"reload_code = {final['code']}")
     print(f"reload_match = {int(final['code'] == code)}")
     print(f"f3db_test_mhz = {f3db_test:.6g}")
     print(f"f3db_closed_mhz = {closed:.6g}")

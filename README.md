@@ -130,8 +130,8 @@ Run S1 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores. It took
 ## 5 Commands
 
 The main job runs the tester's search on the whole circuit at one corner
-(tt by default) and prints the code, the test-mode and normal-mode corners,
-the flags and THD. An unknown corner name fails at once with the list of
+(tt by default) and prints the searched and reloaded codes as three bits
+(100), the test-mode and normal-mode corners, the flags and THD. An unknown corner name fails at once with the list of
 known ones.
 
 ```
@@ -181,7 +181,7 @@ drawn.
 | spice/ | one hand-written subcircuit per block, and the filter assembly |
 | rtl/ | trim_search and its co-simulation wrapper |
 | benches/ | ngspice decks, the trim command bench and their post scripts |
-| vantune/ | corner, THD and phase-margin extractors |
+| vantune/ | corner, THD, phase-margin and gain-margin extractors |
 | tests/ | Python tests, the logic smoke bench, cases and planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review and design failures |
