@@ -31,10 +31,12 @@ xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=1.41 l=3.1                                         ; 1 kOhm, LHP zero near crossover
-xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=1.41 l=3.1                                         ; 1 kOhm, LHP zero near crossover
-xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
-xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=33   l=33                                          ; 2.2 pF, GBW about 80 MHz
+* Above the zero the loop gain flattens at about gm1 * Rz, so Rz sets the
+* gain margin near 300 MHz and Cc the phase margin.
+xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
+xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
+xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4                                        ; 3.6 pF, GBW about 50 MHz
+xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4                                        ; 3.6 pF, GBW about 50 MHz
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
