@@ -9,9 +9,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/vantune.limits.toml', 'rb'))['corner']))")
 LIB_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL     := rtl/trim_search.sv
+JOBS    ?= $(shell nproc)
+CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f in ('signoff/crossings.toml', 'sweeps/crossings.toml') for c in tomllib.load(open(f, 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke pytest signoff test trim known-corner plots clean
+.PHONY: all cosim synth smoke pytest signoff test trim known-corner crossings offset300 plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -65,6 +67,19 @@ test: all pytest signoff
 # The corner is checked before anything is built.
 trim: known-corner cosim
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
+
+# ------------------------------------------------------- runs outside CI ---
+
+# Each short bench once at every crossing, kept or not. The log is kept
+# beside the run folder, which signoff empties first.
+crossings: cosim
+	set -o pipefail; signoff sim sweeps/crossings.toml ac stb cm startup startup_latch bank offset trim \
+	  --corner $(CROSS) -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+
+offset300:
+	@mkdir -p build
+	set -o pipefail; signoff sim signoff/vantune.toml offset --corner tt,ss_cold --samples 300 \
+	  -j $(JOBS) --out build/offset300 2>&1 | tee build/offset300.log
 
 # Datasheet plot from the last signoff run; needs matplotlib, not used by CI.
 plots:
