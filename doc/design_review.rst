@@ -8,8 +8,12 @@ Vantune design review of the plan
 The plan was reviewed before design work by working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequences and the run time of the longest bench). A second review of the
-search logic and the firmware interface followed and added S1 and S2. Each
-finding that held is listed below with its fix and the bench that covers it.
+search logic and the firmware interface followed and added S1 and S2. The
+first transistor-level cut (run S1) was then measured at seven crossing
+corners and its loop gains, distortion and offset were analysed further,
+which added R10 to R15. A reading of the revised plan added R16 and R17.
+Each finding that held is listed below with its fix and the bench that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +112,80 @@ finding that held is listed below with its fix and the bench that covers it.
        The load happens within 4 clocks of the rise.
      - Logic smoke bench (row logic_smoke) and trim bench (row
        trim_reload), both driving exactly these minimums.
+   * - R10
+     - The op-amp held four zero-valued loop probes. LVS refuses them and an
+       extraction drops them, so no loop could be measured on the drawn
+       op-amp.
+     - high
+     - The op-amp has CMFB sense inputs of its own (sensep, sensen). The
+       filter is split into its passive network and a top that adds the two
+       op-amps, and the stability bench joins them through its own probes.
+     - stb bench. Before any other change the restructured bench gave the
+       32 phase margins of run S1 (eight loops at four corners) to within
+       0.001 degree (run R10).
+   * - R11
+     - At fs, 1.62 V, 125 °C with low R and C the output common mode settled
+       at 0.918 V against 0.810 V, and the start-up bench read no start.
+     - high
+     - See R16.
+     - Own row cm_error (cm bench, both op-amps, codes 000, 100 and 111, at
+       most 25 mV) at every corner and kept crossing, and the startup row at
+       the kept crossings (signoff/crossings.toml).
+   * - R12
+     - The second op-amp's CMFB phase margin was 54.6° at code 000 and 53.9°
+       at code 111 at ss, 1.62 V, 125 °C with low R and C.
+     - medium
+     - Mended with R16. The faster load-gate pole raises it to 84.2° and
+       86.2°, so the degeneration was left as it was.
+     - stb bench at the kept crossing ss_hot_rclow (signoff/crossings.toml).
+   * - R13
+     - THD was -72.8 dB at ss_cold (code 011). The closed bit-2 gate
+       carried a third of the output swing at mid-rail, where the lvt
+       transmission gate is near threshold at 1.62 V and -40 °C.
+     - medium
+     - XXX
+     - thd row (trim bench). THD at 1.0, 1.5 and 2.0 Vppd at ss_cold is
+       recorded in the datasheet (runs XXX).
+   * - R14
+     - No gain margin was printed. The worst was 7.3 dB (second op-amp,
+       differential loop, code 111, ss_cold, ADC switch open, near
+       350 MHz).
+     - medium
+     - Above the Miller zero the loop gain flattens at about gm1 Rz. The
+       nulling resistor was cut from 1 kΩ to 600 Ω, and the Miller
+       capacitor raised from 2.2 pF to 3.6 pF to hold the phase margin.
+       The extractor reads the first op-amp's differential loop, which
+       starts at -180°, by its crossings of the negative real axis.
+     - Own rows gm_oa1_dm_000 to gm_oa2_cm_111 (stb bench, at least 10 dB)
+       at every corner, extracted, and at the kept crossings.
+   * - R15
+     - Code 111 reached 1.690 MHz at ff_cold, 4% inside the tester's upper
+       edge before mismatch and extraction.
+     - medium
+     - XXX
+     - Own rows reach_111 (at most 1.707 MHz) and reach_000 (at least
+       1.483 MHz), ac bench, every corner. make crossings records both at
+       all eight crossings.
+   * - R16
+     - More CMFB gain cannot mend R11. The Miller capacitors integrate any
+       fixed current mismatch between the first-stage loads and their
+       mirror diode, so the CM error is about ΔI/(2 Gm_err) whatever gain
+       follows. The loads sat at Vsd = 0.41 V and the diode at 0.67 V.
+     - high
+     - The loads were resized from 96/4 µm to 192/2 µm so that their Vsg
+       equals the second stage's, which sets their Vsd. The plain diode
+       then sits at their operating point. The worst CM error at the eight
+       crossings fell from 108.2 mV to 9.0 mV, and at the four corners from
+       18.0 mV to 4.8 mV.
+     - cm bench and stb bench at all eight crossings, before and after
+       (datasheet, crossing table), and the rows of R11 and R12.
+   * - R17
+     - The kept crossings would be judged on the schematic op-amp while the
+       four corners use the extracted one.
+     - medium
+     - signoff/crossings.toml lists the op-amp with the same layout key as
+       signoff/vantune.toml.
+     - signoff/crossings.toml in CI.
 
 2 Notes without a fault
 =======================
