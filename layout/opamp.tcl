@@ -214,7 +214,7 @@ proc height {d} {
     mos { lassign $d - - type wf l st gt
           return [expr {$TAPH + $TAPGAP + $wf + [g2pc $type] + 0.165 + ([llength [gnets $gt]] - 1) * 1.1 + 0.7}] }
     res { return 3.0 }
-    mim { return [expr {[lindex $d 3] + 2.6}] }
+    mim { return [expr {[lindex $d 3] + 3.0}] }
     gap { return 0 }
   }
 }
@@ -288,7 +288,9 @@ proc draw_mos {r d x0 yb} {
   lassign $d - name type wf l st gt exits
   set nf [llength $gt] ; set p [expr {$l + 0.29}]
   set cx [expr {$x0 + ($nf * $p + 0.29) / 2.0}]
-  devcell $name $type [list w $wf l $l nf $nf guard 0 topc 1 botc 0] $cx [expr {$yb + $wf / 2.0}]
+  # with no bottom contact the kit centres the bounding box, not the diffusion
+  set shift [expr {([g2pc $type] + 0.035) / 2.0}]
+  devcell $name $type [list w $wf l $l nf $nf guard 0 topc 1 botc 0] $cx [expr {$yb + $wf / 2.0 + $shift}]
   set gy [expr {$yb + $wf + [g2pc $type]}]
   # strips: the rail into the tap strip, every other net on a track
   set snets {}
@@ -351,9 +353,11 @@ proc draw_res {r d x0 yc} {
 proc draw_mim {r d x0 y0} {
   global up
   lassign $d - name w l top bot
-  set cx [expr {$x0 + $w / 2.0 + 0.2}] ; set cy [expr {$y0 + 0.3 + $l / 2.0}]
+  # the kit centres the plate with its contact strip, which is on the right
+  set cx [expr {$x0 + $w / 2.0 + 0.93}] ; set cy [expr {$y0 + 0.3 + $l / 2.0}]
   devcell $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $cx $cy
-  set xt [expr {$cx - $w / 4.0}] ; set xb [expr {$cx + $w / 4.0}] ; set yv [expr {$cy + $l / 2.0 + 1.3}]
+  set xt [expr {$cx - 0.73 - $w / 4.0}] ; set xb [expr {$cx + $w / 2.0 + 0.45}]
+  set yv [expr {$cy + $l / 2.0 + 1.9}]
   rect m4 [expr {$xt - 0.3}] $cy [expr {$xt + 0.3}] $yv
   v34 $xt $yv
   drop $top $xt $yv $up($r)
