@@ -8,12 +8,14 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/vantune.limits.toml', 'rb'))['corner']))")
 LIB_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 RTL     := rtl/trim_search.sv
 JOBS    ?= $(shell nproc)
 CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f in ('signoff/crossings.toml', 'sweeps/crossings.toml') for c in tomllib.load(open(f, 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke pytest signoff test trim known-corner crossings offset300 plots clean
+.PHONY: all cosim synth smoke layout layout-plot pytest signoff test trim known-corner crossings offset300 plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -48,12 +50,27 @@ build/logic/smoke.vvp: $(RTL) tests/logic/trim_search_smoke.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# --------------------------------------------------------------- layout ---
+
+layout: build/layout/opamp.gds
+
+# The script prints its size and clash count last; no such line means it stopped.
+build/layout/opamp.gds: layout/opamp.tcl
+	@mkdir -p $(@D); rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/opamp.log 2>&1
+	@grep "^opamp:" build/layout/opamp.log || { grep -i error build/layout/opamp.log | head; rm -f $@; exit 1; }
+	@grep -q "^opamp:.* 0 metal3 clashes" build/layout/opamp.log || { rm -f $@; exit 1; }
+
+# Committed figure of the drawn op-amp; needs KLayout's Python module.
+layout-plot: build/layout/opamp.gds
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/figures/opamp_layout.png
+
 # ---------------------------------------------------------------- tests ---
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

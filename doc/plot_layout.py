@@ -1,0 +1,38 @@
+# ============================================================================
+# plot_layout.py                Datasheet figure of the op-amp layout
+# ============================================================================
+# Generator of doc/figures/opamp_layout.png from build/layout/opamp.gds, with
+# the PDK's KLayout layer colours. Runs under $PYTHON_EXE, which has klayout.
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH = 1200
+MARGIN = 4.0
+
+
+def main(gds: str, png: str) -> None:
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+
+    # Labels and pin shapes clutter a figure of this scale.
+    for layer in view.each_layer():
+        if layer.source_datatype in (5, 16, 59):
+            layer.visible = False
+
+    box = view.active_cellview().cell.dbbox().enlarged(MARGIN, MARGIN)
+    view.zoom_box(box)
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image(png, WIDTH, height)
+    print(f"{png}: op-amp {box.width() - 2 * MARGIN:.1f} x {box.height() - 2 * MARGIN:.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
