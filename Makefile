@@ -9,7 +9,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/vantune.limits.toml', 'rb'))['corner']))")
 LIB_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
 RTL     := rtl/trim_search.sv
 JOBS    ?= $(shell nproc)
 CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f in ('signoff/crossings.toml', 'sweeps/crossings.toml') for c in tomllib.load(open(f, 'rb'))['corner']))")
@@ -61,9 +60,9 @@ build/layout/opamp.gds: layout/opamp.tcl
 	@grep "^opamp:" build/layout/opamp.log || { grep -i error build/layout/opamp.log | head; rm -f $@; exit 1; }
 	@grep -q "^opamp:.* 0 metal3 clashes" build/layout/opamp.log || { rm -f $@; exit 1; }
 
-# Committed figure of the drawn op-amp; needs KLayout's Python module.
+# Datasheet figure of the drawn op-amp; needs KLayout's Python module.
 layout-plot: build/layout/opamp.gds
-	$(PYTHON_EXE) doc/plot_layout.py $< doc/figures/opamp_layout.png
+	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plot_layout.py $< doc/figures/opamp_layout.png
 
 # ---------------------------------------------------------------- tests ---
 
