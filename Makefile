@@ -81,19 +81,18 @@ test: all pytest signoff
 # ------------------------------------------------------------- main job ---
 
 # The corner is checked before anything is built.
-trim: known-corner cosim
+trim: known-corner cosim layout
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
 
 # ------------------------------------------------------- runs outside CI ---
 
 # Each short bench once at every crossing, kept or not. The log is kept
 # beside the run folder, which signoff empties first.
-crossings: cosim
+crossings: cosim layout
 	set -o pipefail; signoff sim sweeps/crossings.toml ac stb cm startup startup_latch bank offset trim \
 	  --corner $(CROSS) -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 
-offset300:
-	@mkdir -p build
+offset300: layout
 	set -o pipefail; signoff sim signoff/vantune.toml offset --corner tt,ss_cold --samples 300 \
 	  -j $(JOBS) --out build/offset300 2>&1 | tee build/offset300.log
 
