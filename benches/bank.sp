@@ -3,19 +3,23 @@ bank: R(code) of the loop and damping banks and their ratio
 * bank.sp                       Bank resistance at every code
 * ============================================================================
 
-xloop  la vg b0 b0n b1 b1n b2 b2n vdd 0 resistor_bank
-xdamp  da vg b0 b0n b1 b1n b2 b2n vdd 0 damping_bank
+xdrv   c0 c1 c2
++      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n
++      vdd 0 switch_driver
+xloop  la vg
++      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n
++      vdd 0 resistor_bank
+xdamp  da vg
++      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n
++      vdd 0 damping_bank
 
 vdd   vdd 0 {vdd}
 vvg   vg  0 {vdd/2}
 vla   la  0 {vdd/2+0.01}
 vda   da  0 {vdd/2+0.01}
-vb0   b0  0 0
-vb0n  b0n 0 {vdd}
-vb1   b1  0 0
-vb1n  b1n 0 {vdd}
-vb2   b2  0 0
-vb2n  b2n 0 {vdd}
+vc0   c0  0 0
+vc1   c1  0 0
+vc2   c2  0 0
 
 .control
 set num_threads=1
@@ -26,15 +30,9 @@ let code = 0
 let rmin = 1
 let rmax = 0
 while code < 8
-  let bit0 = code % 2
-  let bit1 = floor(code / 2) % 2
-  let bit2 = floor(code / 4)
-  alter vb0  dc = bit0 * $vhi
-  alter vb0n dc = (1 - bit0) * $vhi
-  alter vb1  dc = bit1 * $vhi
-  alter vb1n dc = (1 - bit1) * $vhi
-  alter vb2  dc = bit2 * $vhi
-  alter vb2n dc = (1 - bit2) * $vhi
+  alter vc0 dc = (code % 2) * $vhi
+  alter vc1 dc = (floor(code / 2) % 2) * $vhi
+  alter vc2 dc = floor(code / 4) * $vhi
   op
   let rl = 0.01 / (-i(vla))
   let rd = 0.01 / (-i(vda))

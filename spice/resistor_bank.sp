@@ -1,38 +1,70 @@
 * ============================================================================
 * resistor_bank.sp              Loop resistor bank, 10 kOhm at code 100
 * ============================================================================
-* Unit: res_high_po w=1.41 l=16.2, 4.0 kOhm at tt. A part is in circuit
-* while its bit is 1, so R(code) = R * (0.6 + 0.1 * code). The weighted parts
-* sit at the virtual-ground end, LSB nearest, so the bypass gates only see
-* the small swing there.
+* Unit: res_high_po w=1.41 l=16.2, 4.0 kOhm at tt. The string runs from a
+* through a fixed part of 1.5 units and seven steps of a quarter unit (taps
+* t0 to t7). Only the switch at the tap of the code is closed, so R(code) =
+* R * (0.6 + 0.1 * code) with one Ron at every code. Every switch has vg on
+* one side, so a closed switch carries only I * Ron and its Ron does not
+* follow the signal.
 
-.subckt resistor_bank a vg b0 b0n b1 b1n b2 b2n vdd vss
+.subckt resistor_bank a vg sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n
++ sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss
 
 * fixed part, 6 kOhm
 xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xf1  f1 p2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xf2  f1 p2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 
-* bit 2, 4 kOhm
-xr2  p2 p1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* steps, 1 kOhm each
+xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 
-* bit 1, 2 kOhm
-xr1a p1 p0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xr1b p1 p0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-
-* bit 0, 1 kOhm
-xr0a p0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xr0b p0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xr0c p0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xr0d p0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-
-* bypass gates, closed while the bit is 0
-* Ron about 100 Ohm (1% of R) at ss, 1.62 V, -40 C with the channel at VDD/2
-xn2  p2 b2n p1 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xp2  p2 b2  p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xn1  p1 b1n p0 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xp1  p1 b1  p0 vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xn0  p0 b0n vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xp0  p0 b0  vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* tap switches, one closed per code
+* Ron about 95 Ohm at ss, 1.62 V, -40 C with the channel at VDD/2. The tap
+* takes the inner diffusions of the 10 um fingers, which halves the junction
+* that loads the string.
+xn0  t0 sel0  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp0  t0 sel0n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn1  t1 sel1  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp1  t1 sel1n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn2  t2 sel2  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp2  t2 sel2n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn3  t3 sel3  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp3  t3 sel3n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn4  t4 sel4  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp4  t4 sel4n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn5  t5 sel5  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp5  t5 sel5n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn6  t6 sel6  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp6  t6 sel6n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xn7  t7 sel7  vg vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4  as=20.3  pd=123.5 ps=144.1
+xp7  t7 sel7n vg vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=0.35 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
 
 .ends resistor_bank
