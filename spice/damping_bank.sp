@@ -1,48 +1,48 @@
 * ============================================================================
-* damping_bank.sp               Damping bank, Q * R = 7.07 kOhm at code 100
+* damping_bank.sp               Damping bank, Q * R = 7.27 kOhm at code 100
 * ============================================================================
-* Same tapped string as resistor_bank on a 2.83 kOhm unit (res_high_po
-* w=1.41 l=11.1). A shorter unit of the same width keeps the head share
+* Same tapped string as resistor_bank on a 2.90 kOhm unit (res_high_po
+* w=1.41 l=11.385). A shorter unit of the same width keeps the head share
 * close to the loop unit's, so R2/R holds 0.7071 over temperature. Switches
 * are 1.414x wider to keep Ron/R equal to the loop bank's.
 
 .subckt damping_bank a vg sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n
 + sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss
 
-* fixed part, 4.24 kOhm
-xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
+* fixed part, 4.35 kOhm
+xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
 
-* steps, 0.71 kOhm each
-xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
-xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.1
+* steps, 0.725 kOhm each
+xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
 
 * tap switches, one closed per code
 xn0  t0 sel0  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5

@@ -1,50 +1,54 @@
 * ============================================================================
-* resistor_bank.sp              Loop resistor bank, 10 kOhm at code 100
+* resistor_bank.sp              Loop resistor bank, 10.3 kOhm at code 100
 * ============================================================================
-* Unit: res_high_po w=1.41 l=16.2, 4.0 kOhm at tt. The string runs from a
-* through a fixed part of 1.5 units and seven steps of a quarter unit (taps
-* t0 to t7). Only the switch at the tap of the code is closed, so R(code) =
-* R * (0.6 + 0.1 * code) with one Ron at every code. Every switch has vg on
-* one side, so a closed switch carries only I * Ron and its Ron does not
-* follow the signal.
+* Unit: res_high_po w=1.41 l=16.6, 4.1 kOhm at tt. The unit is 2.5% above
+* 4 kOhm so that code 100 sits at 1.600 MHz at tt, tap and switch
+* capacitance included, which keeps code 111 at every crossing inside the
+* trim reach.
+*
+* The string runs from a through a fixed part of 1.5 units and seven steps
+* of a quarter unit (taps t0 to t7). Only the switch at the tap of the code
+* is closed, so R(code) = R * (0.6 + 0.1 * code) with one Ron at every code.
+* Every switch has vg on one side, so a closed switch carries only I * Ron
+* and its Ron does not follow the signal.
 
 .subckt resistor_bank a vg sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n
 + sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss
 
-* fixed part, 6 kOhm
-xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* fixed part, 6.15 kOhm
+xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
 
-* steps, 1 kOhm each
-xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* steps, 1.03 kOhm each
+xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
+xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=16.6
 
 * tap switches, one closed per code
 * Ron about 95 Ohm at ss, 1.62 V, -40 C with the channel at VDD/2. The tap
