@@ -28,15 +28,15 @@ set MOS {
         xpulln    4      0.5    1
 }
 set RES {
-        xzp       2.85   4.0
-        xzn       2.85   4.0
+        xzp       2.85   4.89
+        xzn       2.85   4.89
         xsensep   1.41   129
         xsensen   1.41   129
         xdeg      1.41   130
 }
 set MIM {
-        xccp      42.4   42.4
-        xccn      42.4   42.4
+        xccp      38.7   38.7
+        xccn      38.7   38.7
         xcsensep  15.7   15.7
         xcsensen  15.7   15.7
         xcdeg     25     25

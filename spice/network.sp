@@ -28,16 +28,16 @@ xrqp   o1p  vg1n
 +      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss damping_bank
 xrqn   o1n  vg1p
 +      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss damping_bank
-xc1p   vg1n o1p sky130_fd_pr__cap_mim_m3_1 w=70.45 l=70.45
-xc1n   vg1p o1n sky130_fd_pr__cap_mim_m3_1 w=70.45 l=70.45
+xc1p   vg1n o1p sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77
+xc1n   vg1p o1n sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77
 
 * second integrator
 xrintp o1p  vg2n
 +      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss resistor_bank
 xrintn o1n  vg2p
 +      sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss resistor_bank
-xc2p   vg2n outp sky130_fd_pr__cap_mim_m3_1 w=70.45 l=70.45
-xc2n   vg2p outn sky130_fd_pr__cap_mim_m3_1 w=70.45 l=70.45
+xc2p   vg2n outp sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77
+xc2n   vg2p outn sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77
 
 * test bus
 xmux   inp inn outp outn test_mode atb0 atb1 atb2 atb3 vdd vss test_mux

@@ -33,10 +33,10 @@ xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=
 * ----------------------------------------------------------------------------
 * Above the zero the loop gain flattens at about gm1 * Rz, so Rz sets the
 * gain margin near 300 MHz and Cc the phase margin.
-xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
-xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
-xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4                                        ; 3.6 pF, GBW about 50 MHz
-xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4                                        ; 3.6 pF, GBW about 50 MHz
+xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.89                                        ; 700 Ohm, holds the gain above crossover down
+xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.89                                        ; 700 Ohm, holds the gain above crossover down
+xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                        ; 3.0 pF, GBW about 55 MHz
+xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                        ; 3.0 pF, GBW about 55 MHz
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
