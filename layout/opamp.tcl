@@ -8,14 +8,14 @@
 set MOS {
         xbias     24     2      2
         xtail     240    2      20
-        xsinkp    420    2      35
-        xsinkn    420    2      35
+        xsinkp    540    2      45
+        xsinkn    540    2      45
         xinp      120    3      12
         xinn      120    3      12
         xloadp    192    2      16
         xloadn    192    2      16
-        xdrvp     160    0.7    16
-        xdrvn     160    0.7    16
+        xdrvp     200    0.7    20
+        xdrvn     200    0.7    20
         xerrs     32     1.2    4
         xerrr     32     1.2    4
         xetails   60     2      5
@@ -28,15 +28,15 @@ set MOS {
         xpulln    4      0.5    1
 }
 set RES {
-        xzp       2.85   4.89
-        xzn       2.85   4.89
+        xzp       2.85   4.0
+        xzn       2.85   4.0
         xsensep   1.41   129
         xsensen   1.41   129
         xdeg      1.41   130
 }
 set MIM {
-        xccp      38.7   38.7
-        xccn      38.7   38.7
+        xccp      34.6   34.6
+        xccn      34.6   34.6
         xcsensep  15.7   15.7
         xcsensen  15.7   15.7
         xcdeg     25     25

@@ -11,8 +11,8 @@
 * the tails in saturation at ss and 125 C with the inputs at 0.81 V.
 xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8     w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; 20 uA reference diode
 xtail    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=240  l=2    nf=20  ad=34.8  as=38.28 pd=245.8 ps=270.4  ; 200 uA, input pair gm for GBW and noise
-xsinkp   outp   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
-xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=420  l=2    nf=35  ad=62.64 as=62.64 pd=442.4 ps=442.4  ; 350 uA, second-stage gm for the load pole
+xsinkp   outp   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=45  ad=80.04 as=80.04 pd=565.3 ps=565.3  ; 450 uA, output impedance and load pole
+xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=45  ad=80.04 as=80.04 pd=565.3 ps=565.3  ; 450 uA, output impedance and load pole
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -25,18 +25,18 @@ xloadn   midn   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=192  l=2    nf=
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-xdrvp    outp   midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
-xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  nf=16  ad=23.2  as=26.1  pd=164.6 ps=185.2  ; 3 mS, Vsg leaves the loads saturated
+xdrvp    outp   midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=200  l=0.7  nf=20  ad=29.0  as=31.9  pd=205.8 ps=226.3  ; 4 mS, Vsg leaves the loads saturated
+xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=200  l=0.7  nf=20  ad=29.0  as=31.9  pd=205.8 ps=226.3  ; 4 mS, Vsg leaves the loads saturated
 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
 * Above the zero the loop gain flattens at about gm1 * Rz, so Rz sets the
 * gain margin near 300 MHz and Cc the phase margin.
-xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.89                                        ; 700 Ohm, holds the gain above crossover down
-xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.89                                        ; 700 Ohm, holds the gain above crossover down
-xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                        ; 3.0 pF, GBW about 55 MHz
-xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                        ; 3.0 pF, GBW about 55 MHz
+xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
+xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
+xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6                                        ; 2.4 pF, GBW about 65 MHz
+xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6                                        ; 2.4 pF, GBW about 65 MHz
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
