@@ -135,8 +135,10 @@ covers it.
      - The second op-amp's CMFB phase margin was 54.6° at code 000 and 53.9°
        at code 111 at ss, 1.62 V, 125 °C with low R and C.
      - medium
-     - Mended with R16. The faster load-gate pole raises it to 84.2° and
-       86.2°, so the degeneration was left as it was.
+     - Mended with R16. The load-gate pole moves up with the shorter loads,
+       which raised the margin to 84.2° and 86.2° on the schematic (run X0
+       against the op-amp of R16 alone), so the degeneration was left as it
+       was.
      - stb bench at the kept crossing ss_hot_rclow (signoff/crossings.toml).
    * - R13
      - THD was -72.8 dB at ss_cold (code 011). The closed bit-2 gate
@@ -152,8 +154,10 @@ covers it.
        350 MHz).
      - medium
      - Above the Miller zero the loop gain flattens at about gm1 Rz. The
-       nulling resistor was cut from 1 kΩ to 600 Ω, and the Miller
-       capacitor raised from 2.2 pF to 3.6 pF to hold the phase margin.
+       nulling resistor was cut from 1 kΩ to 600 Ω. The second stage was
+       raised from 350 µA to 450 µA and the Miller capacitor set to 2.4 pF,
+       which holds the phase margin, the peaking at the hot crossings and
+       the test-mode corner together.
        The extractor reads the first op-amp's differential loop, which
        starts at -180°, by its crossings of the negative real axis.
      - Own rows gm_oa1_dm_000 to gm_oa2_cm_111 (stb bench, at least 10 dB)

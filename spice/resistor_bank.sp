@@ -2,9 +2,9 @@
 * resistor_bank.sp              Loop resistor bank, 10.3 kOhm at code 100
 * ============================================================================
 * Unit: res_high_po w=1.41 l=16.6, 4.1 kOhm at tt. The unit is 2.5% above
-* 4 kOhm so that code 100 sits at 1.600 MHz at tt, tap and switch
-* capacitance included, which keeps code 111 at every crossing inside the
-* trim reach.
+* 4 kOhm to offset the tap and switch capacitance, so code 100 sits near
+* 1.600 MHz at tt and code 111 stays inside the trim reach at every
+* crossing.
 *
 * The string runs from a through a fixed part of 1.5 units and seven steps
 * of a quarter unit (taps t0 to t7). Only the switch at the tap of the code
