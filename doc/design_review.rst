@@ -136,18 +136,25 @@ covers it.
        at code 111 at ss, 1.62 V, 125 °C with low R and C.
      - medium
      - Mended with R16. The load-gate pole moves up with the shorter loads,
-       which raised the margin to 84.2° and 86.2° on the schematic (run X0
-       against the op-amp of R16 alone), so the degeneration was left as it
-       was.
+       which raises the margin to 82.7° and 85.1° with the op-amp extracted
+       (run X1), so the degeneration was left as it was.
      - stb bench at the kept crossing ss_hot_rclow (signoff/crossings.toml).
    * - R13
      - THD was -72.8 dB at ss_cold (code 011). The closed bit-2 gate
        carried a third of the output swing at mid-rail, where the lvt
        transmission gate is near threshold at 1.62 V and -40 °C.
      - medium
-     - XXX
-     - thd row (trim bench). THD at 1.0, 1.5 and 2.0 Vppd at ss_cold is
-       recorded in the datasheet (runs XXX).
+     - Each bank is a tapped string (a fixed part of 1.5 units and seven
+       steps of a quarter unit), and the switch driver decodes the code to
+       one tap. Exactly one transmission gate is closed, from that tap to
+       the virtual ground, so it carries only I Ron at every code. This
+       replaces the binary bank with one bypass gate per bit that the
+       specification describes, because no order of binary parts keeps
+       every closed gate at the virtual ground. The change has had no
+       review by a reader without a part in it.
+     - thd row (trim bench) at every corner. THD at 1.0, 1.5 and 2.0 Vppd
+       at ss_cold before and after is recorded in the datasheet (runs T0
+       and T1).
    * - R14
      - No gain margin was printed. The worst was 7.3 dB (second op-amp,
        differential loop, code 111, ss_cold, ADC switch open, near
@@ -166,7 +173,10 @@ covers it.
      - Code 111 reached 1.690 MHz at ff_cold, 4% inside the tester's upper
        edge before mismatch and extraction.
      - medium
-     - XXX
+     - Code 100 is centred at 1.600 MHz at tt (a bank unit 2.5% longer and
+       integrating capacitors 0.9% larger), because code 111 at ss, -40 °C
+       with low R and C read 1.724 MHz once the string banks had added
+       their tap capacitance.
      - Own rows reach_111 (at most 1.707 MHz) and reach_000 (at least
        1.483 MHz), ac bench, every corner. make crossings records both at
        all eight crossings.
@@ -179,8 +189,8 @@ covers it.
      - The loads were resized from 96/4 µm to 192/2 µm so that their Vsg
        equals the second stage's, which sets their Vsd. The plain diode
        then sits at their operating point. The worst CM error at the eight
-       crossings fell from 108.2 mV to 9.0 mV, and at the four corners from
-       18.0 mV to 4.8 mV.
+       crossings fell from 108.2 mV (run X0) to 6.2 mV (run X1), and at the
+       four corners from 18.0 mV to 3.4 mV (run V2).
      - cm bench and stb bench at all eight crossings, before and after
        (datasheet, crossing table), and the rows of R11 and R12.
    * - R17

@@ -36,7 +36,7 @@ def main(run: Path, output: Path, label: str) -> None:
     for axis in axes[:, 0]:
         axis.set_ylabel("|H| (dB)")
     axes[0, 0].legend(fontsize=8, loc="lower left")
-    figure.suptitle(f"Vantune response at codes 000, 100 and 111, schematic, {label}", fontsize=10)
+    figure.suptitle(f"Vantune response at codes 000, 100 and 111, {label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

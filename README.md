@@ -7,9 +7,12 @@ Miller op-amps. Every loop resistor is a 3-bit switched res_high_po bank, and
 a production tester trims each die by stepping the code through a test mode
 until the corner it reads on the analog test bus lies within 1.6 MHz ±10%.
 
-This is a first cut. Every analog block is a transistor-level SPICE
-subcircuit on the sky130A PDK and the search logic is SystemVerilog. Nothing
-is drawn yet, so every figure below comes from the schematic.
+Every analog block is a transistor-level SPICE subcircuit on the sky130A PDK
+and the search logic is SystemVerilog. The first op-amp is drawn in Magic,
+passes DRC and LVS, and every bench simulates both op-amps as its extracted
+netlist. The other blocks are simulated from their schematics with estimated
+wire loads. The real-number model, the logic bench around it and the
+OpenROAD flow are not built yet.
 
 ## 1 Block diagram
 
@@ -17,16 +20,24 @@ is drawn yet, so every figure below comes from the schematic.
             +----------- rfb, crossed (resistor_bank x2) <-------------------+
             |                                                                |
  inp/inn -[500 Ohm]-> rin -> opamp1 ---> rint -> opamp2 ---------------------+--> outp/outn
- (source)  (resistor_bank)   C1 9.97 pF  (resistor_bank)  C2 9.97 pF          |   ADC: switch
+ (source)  (resistor_bank)   C1 10.0 pF  (resistor_bank)  C2 10.0 pF          |   ADC: switch
                              rq (damping_bank)                                |   and 2 pF/side
- ibias -> bias_tree -> ib1, ib2, vcm          code[2:0] -> switch_driver -> all eight banks
+ ibias -> bias_tree -> ib1, ib2, vcm          code[2:0] -> switch_driver -> sel0..sel7 -> all eight banks
  test_mode -> test_mux: inp, inn, outp, outn -> 2 kOhm each -> atb[3:0]
  clk, rst_n, test_mode, too_high, too_low, code_in, code_load -> trim_search -> code, done, out_of_range
 ```
 
 With R1 = R3 = R4 = R and R2 = 0.7071 R, the corner is 1/(2πRC) and Q is
 R2/R. The code scales every bank together as R(code) = R (0.6 + 0.1 code),
-so the code moves the corner while Q and the passband gain hold.
+so the code moves the corner while Q and the passband gain hold. Each bank
+is a tapped res_high_po string: a fixed part of 1.5 units followed by seven
+steps of a quarter unit. The switch driver decodes the code to one of eight
+taps, and a single transmission gate connects that tap to the virtual
+ground, so the closed gate carries no signal swing at any code. The
+passive network (spice/network.sp) holds the banks, the integrating
+capacitors, the bias, the driver and the test bus, and spice/filter.sp joins
+it to the two op-amps, whose CMFB sense inputs are tied to their outputs
+there.
 
 ## 2 Ports
 
@@ -80,31 +91,33 @@ missed, and the next measurement recovers it.
 
 ## 4 Results
 
-All figures in the table below come from run S1, `signoff run
-signoff/vantune.toml` inside `make test` on a clean clone, on the schematic
-netlists with estimated wire loads (no layout is extracted yet). Each figure
-is the worst over the four corners: tt (1.8 V, 27 °C), ss_cold (1.62 V,
--40 °C, R and C high), ss_hot (1.62 V, 125 °C, R and C high) and ff_cold
-(1.98 V, -40 °C, R and C low).
+### 4.1 Specification rows
+
+All figures in the table below come from run V2, `signoff run
+signoff/vantune.toml` inside `make test` on a clean clone. Both op-amps are
+the extracted layout (capacitance only) and the other blocks are schematic
+with estimated wire loads. Each figure is the worst over the four corners:
+tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, R and C high), ss_hot (1.62 V,
+125 °C, R and C high) and ff_cold (1.98 V, -40 °C, R and C low).
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4693 MHz | ss_cold | schematic, S1 |
-| trim_done | 1 | 1 | all | schematic, S1 |
-| trim_in_range (out_of_range) | 0 | 0 | all | schematic, S1 |
-| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.6236 MHz | tt | schematic, S1 |
-| peak_000 | ≤ 0.5 dB | 0.103 dB | ff_cold | schematic, S1 |
-| peak_111 | ≤ 0.5 dB | 0.025 dB | ff_cold | schematic, S1 |
-| thd, searched code | ≤ -60 dB | -72.8 dB | ss_cold | schematic, S1 |
-| thd_stretch, tt only | ≤ -70 dB | -113.7 dB | tt | schematic, S1 |
-| pm_oa1_dm_000 / _111 | ≥ 55° | 69.0° / 69.3° | ff_cold | schematic, S1 |
-| pm_oa1_cm_000 / _111 | ≥ 55° | 79.9° / 79.3° | ff_cold | schematic, S1 |
-| pm_oa2_dm_000 / _111 | ≥ 55° | 66.6° / 66.0° | ff_cold | schematic, S1 |
-| pm_oa2_cm_000 / _111 | ≥ 55° | 75.8° / 76.5° | ff_cold | schematic, S1 |
-| startup, after a 0 V supply ramp | ≤ 20 µs | 0.49 µs | ss_cold | schematic, S1 |
-| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 5.22 mV | ss_hot | schematic, S1 |
-| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.07 mA | ff_cold | schematic, S1 |
-| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 81.2 µVrms | tt | schematic, S1 |
+| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4824 MHz | ss_hot | extracted op-amp, V2 |
+| trim_done | 1 | 1 | all | extracted op-amp, V2 |
+| trim_in_range (out_of_range) | 0 | 0 | all | extracted op-amp, V2 |
+| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.5913 MHz | tt | extracted op-amp, V2 |
+| peak_000 | ≤ 0.5 dB | 0.125 dB | ff_cold | extracted op-amp, V2 |
+| peak_111 | ≤ 0.5 dB | 0.037 dB | ff_cold | extracted op-amp, V2 |
+| thd, searched code | ≤ -60 dB | -104.6 dB | ss_hot | extracted op-amp, V2 |
+| thd_stretch, tt only | ≤ -70 dB | -113.6 dB | tt | extracted op-amp, V2 |
+| pm_oa1_dm_000 / _111 | ≥ 55° | 68.1° / 62.4° | ff_cold | extracted op-amp, V2 |
+| pm_oa1_cm_000 / _111 | ≥ 55° | 101.4° / 102.2° | ss_hot | extracted op-amp, V2 |
+| pm_oa2_dm_000 / _111 | ≥ 55° | 62.4° / 58.2° | ff_cold | extracted op-amp, V2 |
+| pm_oa2_cm_000 / _111 | ≥ 55° | 95.2° / 98.7° | ss_hot | extracted op-amp, V2 |
+| startup, after a 0 V supply ramp | ≤ 20 µs | 0.54 µs | ss_cold | extracted op-amp, V2 |
+| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 10.0 mV | ss_hot | extracted op-amp, V2 |
+| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.47 mA | ff_cold | extracted op-amp, V2 |
+| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 84.4 µVrms | tt | extracted op-amp, V2 |
 | model_f3db | ≤ 3% | not built | | pending |
 | logic and flow rows | | not built | | pending |
 
@@ -112,42 +125,146 @@ The project holds some figures of its own, listed in the next table.
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7059 / 0.7079 | ss_hot / ff_cold | schematic, S1 |
-| startup_latched, start from the latched state | ≤ 20 µs | 0.77 µs | ss_cold | schematic, S1 |
-| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.087% | ss_hot | schematic, S1 |
-| trim_reload, code after reset and reload | 1 | 1 | all | schematic, S1 |
-| logic_smoke, failed checks of the logic smoke bench | 0 | 0 of 36 | no corner | RTL, S1 |
+| cm_error, output common mode of both op-amps against VDD/2 | ≤ 25 mV | 3.4 mV | ss_cold | extracted op-amp, V2 |
+| gm_oa1_dm_000 / _111, gain margin | ≥ 10 dB | 16.2 / 16.3 dB | ss_cold | extracted op-amp, V2 |
+| gm_oa1_cm_000 / _111 | ≥ 10 dB | 21.9 / 21.3 dB | ss_hot | extracted op-amp, V2 |
+| gm_oa2_dm_000 / _111 | ≥ 10 dB | 12.7 / 12.5 dB | ss_cold | extracted op-amp, V2 |
+| gm_oa2_cm_000 / _111 | ≥ 10 dB | 21.6 / 21.2 dB | ss_hot | extracted op-amp, V2 |
+| reach_111, corner at code 111 | ≤ 1.707 MHz | 1.654 MHz | ff_cold | extracted op-amp, V2 |
+| reach_000, corner at code 000 | ≥ 1.483 MHz | 1.990 MHz | ss_hot | extracted op-amp, V2 |
+| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7060 / 0.7080 | ss_hot / ff_cold | schematic, V2 |
+| startup_latched, start from the latched state | ≤ 20 µs | 1.41 µs | ss_cold | extracted op-amp, V2 |
+| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.099% | ss_hot | extracted op-amp, V2 |
+| trim_reload, code after reset and reload | 1 | 1 | all | extracted op-amp, V2 |
+| logic_smoke, failed checks of the logic smoke bench | 0 | 0 of 36 | no corner | RTL, V2 |
+| ol_gain, op-amp alone into 10 pF and 10 kΩ (signoff/opamp.toml) | ≥ 55 dB | 61.2 dB | ss_hot | extracted, V2 |
 
-The search lands at code 100 at tt, 011 at ss_cold, 010 at ss_hot and 111
-at ff_cold. The response at codes 000, 100 and 111 is plotted in
-doc/figures/ac_response.png (run S1, made by `make plots RUN="run S1"`). The noise is an estimate from .noise, because ngspice has no
-periodic noise analysis. The planted fault (a damping-bank unit drawn at the
-loop unit's length) is caught by the bank rows.
+The search lands at code 100 at tt, 010 at ss_cold and ss_hot and 111 at
+ff_cold. The response at codes 000, 100 and 111 is plotted in
+doc/figures/ac_response.png (made by `make plots` from the same sweeps).
+The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. Both planted faults are caught: the damping-bank unit drawn at the
+loop unit's length by bank_ratio_high, and the input-pair row with its gates
+exchanged by LVS.
 
-Run S1 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores. It took
-78 s in all, of which `make test` took 65 s and the sign-off benches 60 s.
+### 4.2 Crossing corners
 
-## 5 Commands
+The short benches were run once at eight crossings, every one at 1.62 V:
+ss and sf at 125 °C with low R and C, ss at -40 °C with low R and C, ff at
+125 °C and -40 °C with high R and C, fs at 125 °C with low and at -40 °C with
+high R and C, and sf at -40 °C with high R and C. Run X1 is `make crossings`
+on the final circuit (op-amp extracted). Every row of the specification and
+every own row was met there except trim_mode_diff, listed in the next table
+with the other worst figures.
+
+| Figure | Limit | Worst at a crossing | Crossing |
+|--------|-------|---------------------|----------|
+| trim_f3db | 1.44 to 1.76 MHz | 1.4581 / 1.6848 MHz | ff_hot_rchigh / ss_hot_rclow |
+| trim_mode_diff | ≤ 0.1% | 0.119% (missed, pending) | fs_hot_rclow |
+| trim_mode_diff, other misses | ≤ 0.1% | 0.118% / 0.108% | ss_hot_rclow / sf_hot_rclow |
+| thd, searched code | ≤ -60 dB | -95.8 dB | fs_hot_rclow |
+| peak_000 | ≤ 0.5 dB | 0.256 dB | ss_hot_rclow |
+| code 111 / code 000 corner | ≤ 1.707 / ≥ 1.483 MHz | 1.6745 / 1.9579 MHz | ss_cold_rclow / ff_hot_rchigh |
+| cm_error | ≤ 25 mV | 6.2 mV | ff_hot_rchigh |
+| startup / startup_latched | ≤ 20 µs | 0.58 / 1.31 µs | sf_cold_rchigh / fs_cold_rchigh |
+| bank ratio | 0.7071 ±0.5% | 0.7060 / 0.7080 | ff_hot_rchigh / ss_cold_rclow |
+
+The first cut failed at three of these crossings, as the next table shows.
+Run X0 is the same benches on the first cut's circuit with the probes moved
+into the bench (schematic). Run X1 is the final circuit. Each failing case is
+kept as a corner of signoff/crossings.toml, which CI runs with the op-amp
+extracted, together with ss_cold_rclow (code 111 past the reach with the
+first string banks) and sf_hot_rclow (trim_mode_diff).
+
+| Figure | Crossing | Run X0 | Run X1 |
+|--------|----------|--------|--------|
+| output common mode error | fs_hot_rclow | 108.2 mV | 6.2 mV |
+| output common mode error | ff_hot_rchigh | 68.0 mV | 6.2 mV |
+| startup | fs_hot_rclow | no start (1000 µs) | 0.17 µs |
+| pm_oa2_cm_000 / _111 | ss_hot_rclow | 54.6° / 53.9° | 82.7° / 85.1° |
+| pm_oa1_cm_000 / _111 | ss_hot_rclow | 62.9° / 59.0° | 89.3° / 89.3° |
+
+### 4.3 Offset over 300 seeds
+
+Run M1 is `make offset300` (300 fixed seeds, op-amp extracted). The output
+offset has a mean of 0.17 mV and σ of 2.46 mV at tt, so |mean| + 3σ is
+7.56 mV. At ss_cold the mean is 0.18 mV and σ 2.55 mV, which gives 7.82 mV.
+The 30-seed row in CI reads 10.0 mV at worst (ss_hot).
+
+### 4.4 Distortion against amplitude
+
+THD at 100 kHz and ss_cold is listed in the next table. Run T0 is the trim
+bench's THD deck on the first cut's circuit at its searched code 011, and
+run T1 the same deck of run V2 at its searched code 010, each rerun by hand
+with the source scaled to the listed amplitude.
+
+| Output | T0, binary banks | T1, string banks |
+|--------|------------------|------------------|
+| 1.0 Vppd | -73.5 dB | -107.2 dB |
+| 1.5 Vppd | -73.0 dB | -103.8 dB |
+| 2.0 Vppd | -69.7 dB | -94.1 dB |
+
+### 4.5 Runs
+
+Run V2 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores; its
+figures are those of `signoff run` on the same netlists before the final
+documentation commits. Runs X1 and M1 were made on the same netlists. Run X0
+and run R10 (the stb bench at the four corners, which gave the 32 phase
+margins of run S1 to within 0.001°) were made on the commit that moved the
+probes into the bench, whose circuit is the first cut's.
+
+## 5 Op-amp layout
+
+The first op-amp is drawn by layout/opamp.tcl, a Magic script that calls the
+PDK's device procedures and places, wires and labels every device itself.
+`make layout` writes build/layout/opamp.gds, and signoff/opamp.toml checks
+it: zero DRC errors in Magic and KLayout, an LVS match in netgen, and the row
+ol_gain on the extracted netlist at the four corners. The layout is plotted
+in doc/figures/opamp_layout.png (`make layout-plot`).
+
+| Item | Value |
+|------|-------|
+| Size | 306.6 × 191.5 µm (58,725 µm² by signoff) |
+| Extracted wiring capacitance | 2,288 fF |
+| Input pair and first-stage loads | two rows each, ABBA over BAAB, a shorted dummy at each end of every row |
+| Miller branches, output stages, sinks | mirrored about the centre line |
+| Taps | a strip below and above every transistor row, one vss |
+
+Into 10 pF and 10 kΩ per side alone, the extracted op-amp has 61.2 to
+63.4 dB of DC gain and a unity-gain frequency of 37.6 to 60.9 MHz over the
+four corners. Its loop margins are judged in the filter by the stb bench.
+
+## 6 Commands
 
 The main job runs the tester's search on the whole circuit at one corner
 (tt by default) and prints the searched and reloaded codes as three bits
-(100), the test-mode and normal-mode corners, the flags and THD. An unknown corner name fails at once with the list of
-known ones.
+(100), the test-mode and normal-mode corners, the flags and THD. An unknown
+corner name fails at once with the list of known ones.
 
 ```
 make trim                   # tt
 make trim CORNER=ss_cold    # tt, ss_cold, ss_hot or ff_cold
 ```
 
-The tests build the co-simulation image, synthesise the logic, run the logic
-smoke bench, the Python tests, and `signoff run` on every configuration in
+The tests build the co-simulation image and the op-amp layout, synthesise
+the logic, run the Python tests and `signoff run` on every configuration in
 signoff/, then print the pending list.
 
 ```
 make test
 ```
 
-## 6 Tools
+The runs below are too long for CI. Their results are recorded in
+section 4.
+
+```
+make crossings              # every short bench at the eight crossings
+make offset300              # offset bench, 300 seeds at tt and ss_cold
+make layout-plot            # doc/figures/opamp_layout.png, KLayout's Python
+make plots RUN="run V2"     # doc/figures/ac_response.png, needs matplotlib
+```
+
+## 7 Tools
 
 The project needs the commands below, which come with the machine image.
 
@@ -157,31 +274,40 @@ The project needs the commands below, which come with the machine image.
 | ngspice 45 with XSPICE d_cosim | every bench; the trim bench runs the logic through Icarus inside ngspice |
 | Icarus Verilog 13 | logic smoke bench and the co-simulation image |
 | Yosys with read_slang | synthesis check on sky130_fd_sc_hd |
-| sky130A PDK in $PDK_ROOT | device models and the standard-cell netlists |
+| Magic, Netgen, KLayout | op-amp layout, its DRC, extraction and LVS |
+| sky130A PDK in $PDK_ROOT | device models, device procedures and the standard-cell netlists |
 | Python 3.11, numpy, pytest | the vantune extractors and their tests |
 
 `.ci/run` installs the Python packages and make, and stops if a tool of the
 image is missing.
 
-## 7 Open items
+## 8 Open items
 
-signoff/pending lists what is not built yet: the drawn and extracted first
-op-amp, the real-number model and its bench, the logic bench around the
-model, the OpenROAD flow, the three planted faults that come with those
-parts, and the runs outside CI (held-code drift, 300-seed offset, crossing
-corners and a holding tester). Every transistor row of the specification is
-met on the schematic at all four corners. The rows that the specification
-holds on the extracted core are judged on the schematic until the op-amp is
-drawn.
+signoff/pending lists what is not met or not built yet. Not built are the
+real-number model and its bench, the logic bench around the model, the
+OpenROAD flow, the two planted faults that come with those parts, the
+held-code drift run and the trim run with a holding tester. One row is met
+at the four corners but missed at three crossings: trim_mode_diff reads
+0.108% to 0.119% at ss, sf and fs at 125 °C with low R and C (section 4.2),
+against 0.1%. signoff/vantune.toml ends SIGNOFF OPEN on the unbuilt parts,
+signoff/crossings.toml SIGNOFF OPEN on trim_mode_diff, and signoff/opamp.toml
+SIGNOFF PASS.
 
-## 8 Layout of the repository
+The bank is a tapped string with one closed gate, in place of the binary
+bank with one bypass gate per bit that the specification describes, because
+no order of binary parts keeps every closed gate at the virtual ground. The
+change has had no review by a reader without a part in it.
+
+## 9 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
-| spice/ | one hand-written subcircuit per block, and the filter assembly |
+| spice/ | one hand-written subcircuit per block, the passive network and the filter top |
+| layout/ | the Magic script of the op-amp |
 | rtl/ | trim_search and its co-simulation wrapper |
-| benches/ | ngspice decks, the trim command bench and their post scripts |
+| benches/ | ngspice decks, the trim command bench, the fixture and the post scripts |
 | vantune/ | corner, THD, phase-margin and gain-margin extractors |
 | tests/ | Python tests, the logic smoke bench, cases and planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| sweeps/ | the configuration of the crossing runs outside CI |
+| doc/ | design review, design failures, figures and their generators |
