@@ -22,7 +22,7 @@ fail() {
 # Flow
 rm -rf "$work"
 mkdir -p "$work"
-timeout 10m make -C "$work" -f "$FLOW_HOME/Makefile" \
+timeout 6m make -C "$work" -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" > "$work/make.log" 2>&1 \
   || fail "flow failed or timed out (exit $?), see $work/make.log"
 
@@ -41,7 +41,7 @@ for corner in ss:sky130_fd_sc_hd__ss_100C_1v60 ff:sky130_fd_sc_hd__ff_n40C_1v95;
   name=${corner%%:*}
   log="$work/sta_$name.log"
   RESULTS="$results" LIB="$libs/${corner#*:}.lib" DERATE=$derate \
-    timeout 5m openroad -no_init -threads 2 -exit "$root/flow/report.tcl" > "$log" 2>&1 \
+    timeout 2m openroad -no_init -threads 2 -exit "$root/flow/report.tcl" > "$log" 2>&1 \
     || fail "timing at $name failed or timed out (exit $?), see $log"
   for key in setup hold period derate; do
     value=$(grep -E "^FIGURE $key -?[0-9]+(\.[0-9]+)?$" "$log" | awk '{print $3}')
