@@ -2,6 +2,7 @@
 # trim.py                       Tester search on the whole filter
 # ============================================================================
 
+import argparse
 import os
 import subprocess
 import sys
@@ -16,6 +17,7 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+TEMP = float(os.environ["SIGNOFF_TEMP"])
 COSIM = ROOT / "build" / "cosim" / "trim_search_cosim.vvp"
 
 F_LOW_HZ = 1.44e6
@@ -37,12 +39,13 @@ EDGE_NS = 0.5
 # Bench around the filter
 # ----------------------------------------------------------------------------
 
-def bench(code_lines: str, test_mode: str, adc_on: bool, source: str) -> str:
+def bench(code_lines: str, test_mode: str, adc_on: bool, source: str,
+          vdd: float = VDD, header: str = HEADER) -> str:
     """Filter, supply and the bench surroundings."""
-    adc_gate = f"{VDD}" if adc_on else "0"
-    adc_gate_n = "0" if adc_on else f"{VDD}"
+    adc_gate = f"{vdd}" if adc_on else "0"
+    adc_gate_n = "0" if adc_on else f"{vdd}"
     return f"""
-.include {HEADER}
+.include {header}
 .include {NETLIST}
 .include {ROOT}/spice/network.sp
 .include {ROOT}/spice/filter.sp
@@ -51,7 +54,7 @@ def bench(code_lines: str, test_mode: str, adc_on: bool, source: str) -> str:
 xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
 xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_g adc_gn vdd surround
 
-vdd   vdd 0 {VDD}
+vdd   vdd 0 {vdd}
 vadc  adc_g  0 {adc_gate}
 vadcn adc_gn 0 {adc_gate_n}
 {test_mode}
@@ -64,12 +67,31 @@ def quiet_source() -> str:
     return f"vsp sp 0 {VDD / 2}\nvsn sn 0 {VDD / 2}"
 
 
-def ac_source() -> str:
-    return f"vsp sp 0 dc {VDD / 2} ac 0.5\nvsn sn 0 dc {VDD / 2} ac 0.5 180"
+def ac_source(vdd: float = VDD) -> str:
+    return f"vsp sp 0 dc {vdd / 2} ac 0.5\nvsn sn 0 dc {vdd / 2} ac 0.5 180"
 
 
-def dc_code(code: int) -> str:
-    return "\n".join(f"vc{bit} c{bit} 0 {VDD if code >> bit & 1 else 0}" for bit in range(3))
+def dc_code(code: int, vdd: float = VDD) -> str:
+    return "\n".join(f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(3))
+
+
+def header_at(name: str, temp: float, vdd: float) -> str:
+    """Copy of the corner's header at another temperature and supply."""
+    lines = Path(HEADER).read_text().splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.lower().replace("=", " = ").split()
+        if words[:1] == [".temp"]:
+            lines[index] = f".temp {temp:g}"
+            found.add("temp")
+        elif words[:3] == [".param", "vdd", "="]:
+            lines[index] = f".param vdd={vdd:g}"
+            found.add("vdd")
+    if found != {"temp", "vdd"}:
+        raise RuntimeError(f"{HEADER} lacks its .temp or vdd line")
+    path = RUN / f"{name}.header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
 
 
 def run(name: str, text: str) -> str:
@@ -107,18 +129,28 @@ def pwl(name: str, node: str, events: list[tuple[float, int]]) -> str:
     return f"{name} {node} 0 pwl({text})"
 
 
-def sequence(strobes: list[str], reload: int | None) -> tuple[dict, float]:
-    """Tester and firmware events as (time, level) per input, and the end time."""
+def sequence(strobes: list[str], reload: int | None, release: bool = True) -> tuple[dict, float]:
+    """Tester and firmware events as (time, level) per input, and the end time.
+
+    Without release the tester leaves a strobe high while the next step needs
+    the same one, and the last strobe is high when the pins are read.
+    """
     events = {key: [] for key in ("rst_n", "test_mode", "too_high", "too_low",
                                   "code_load", "code_in0", "code_in1", "code_in2")}
     events["rst_n"] = [(RESET_NS, 1)]
     events["test_mode"] = [(RESET_NS + CLOCK_NS * 2.5, 1)]
     time = RESET_NS + ENTRY_NS
-    for strobe in strobes:
-        events[strobe] += [(time, 1), (time + STROBE_NS, 0)]
+    for index, strobe in enumerate(strobes):
+        following = strobes[index + 1] if index + 1 < len(strobes) else None
+        events[strobe].append((time, 1))
+        if release or following not in (strobe, None):
+            events[strobe].append((time + STROBE_NS, 0))
         time += STROBE_NS + GAP_NS
 
     if reload is not None:
+        if not release and strobes:
+            events[strobes[-1]].append((time, 0))
+            time += GAP_NS
         # leave test mode, reset, then load the stored code with the firmware's
         # minimum timing: code_load two clocks, code_in held four clocks
         events["test_mode"].append((time, 0))
@@ -133,9 +165,10 @@ def sequence(strobes: list[str], reload: int | None) -> tuple[dict, float]:
     return events, time + ENTRY_NS
 
 
-def logic_run(name: str, strobes: list[str], reload: int | None = None) -> dict:
+def logic_run(name: str, strobes: list[str], reload: int | None = None,
+              release: bool = True) -> dict:
     """Whole circuit from reset with the search logic; pins read at the end."""
-    events, stop = sequence(strobes, reload)
+    events, stop = sequence(strobes, reload, release)
     inputs = ["clk", "rst_n", "test_mode", "too_high", "too_low",
               "code_in0", "code_in1", "code_in2", "code_load"]
     sources = [f"vclk clk 0 pulse(0 {VDD} {CLOCK_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
@@ -194,13 +227,18 @@ def measured(log: str, name: str) -> float:
 # Corner and distortion at a held code
 # ----------------------------------------------------------------------------
 
-def corner_at(name: str, code: int, mode: str) -> float:
+def corner_at(name: str, code: int, mode: str, temp: float = TEMP, vdd: float = VDD) -> float:
     """Corner in MHz: 'test' reads atb out against atb in, else the output pins."""
     test = mode == "test"
     ratio = "(v(xsur.t2) - v(xsur.t3)) / (v(xsur.t0) - v(xsur.t1))" if test else \
         "(v(outp) - v(outn)) / (v(inp) - v(inn))"
-    text = f"""trim {name}: corner at code {code:03b}, {mode}
-{bench(dc_code(code), f"vtm tm 0 {VDD if test else 0}", adc_on=mode == "closed", source=ac_source())}
+    header, title = HEADER, f"trim {name}: corner at code {code:03b}, {mode}"
+    if (temp, vdd) != (TEMP, VDD):
+        header = header_at(name, temp, vdd)
+        title += f", {temp:g} C, {vdd:g} V"
+    text = f"""{title}
+{bench(dc_code(code, vdd), f"vtm tm 0 {vdd if test else 0}", adc_on=mode == "closed",
+       source=ac_source(vdd), vdd=vdd, header=header)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -259,14 +297,15 @@ wrdata thd v(outp) v(outn)
 # Search
 # ----------------------------------------------------------------------------
 
-def main() -> int:
+def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], dict]:
+    """Tester loop from code 100; strobes sent, (code, corner) per step, last pins."""
     if not COSIM.exists():
         raise RuntimeError(f"{COSIM} is missing; run make first")
 
     strobes = []
     readings = []
     while True:
-        pins = logic_run(f"step{len(strobes)}", strobes)
+        pins = logic_run(f"step{len(strobes)}", strobes, release=release)
         f3db = corner_at(f"test{len(strobes)}", pins["code"], "test")
         readings.append((pins["code"], f3db))
         print(f"step {len(strobes)}: code {pins['code']:03b}, test-mode corner {f3db:.4f} MHz, "
@@ -276,9 +315,14 @@ def main() -> int:
         if len(strobes) == MAX_STROBES:
             break
         strobes.append("too_high" if f3db > F_HIGH_HZ / 1e6 else "too_low")
+    return strobes, readings, pins
 
+
+def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
+           release: bool = True) -> None:
+    """Reload the searched code, then print the normal-mode corners and THD."""
     code, f3db_test = readings[-1]
-    final = logic_run("reload", strobes, reload=code)
+    final = logic_run("reload", strobes, reload=code, release=release)
     closed = corner_at("closed", final["code"], "closed")
     opened = corner_at("open", final["code"], "open")
     worst = max((closed, opened), key=lambda value: abs(value - 1.6))
@@ -298,6 +342,14 @@ def main() -> int:
     print(f"f3db_mhz = {worst:.6g}")
     print(f"mode_diff_pct = {difference:.6g}")
     print(f"thd_db = {thd:.6g}")
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="tester search on the whole filter")
+    parser.add_argument("--hold", action="store_true",
+                        help="leave a strobe high while the next step needs the same one")
+    release = not parser.parse_args().hold
+    report(*search(release), release=release)
     return 0
 
 
