@@ -12,9 +12,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL     := rtl/trim_search.sv
 JOBS    ?= $(shell nproc)
 CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f in ('signoff/crossings.toml', 'sweeps/crossings.toml') for c in tomllib.load(open(f, 'rb'))['corner']))")
+DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke layout layout-plot pytest signoff test trim known-corner crossings offset300 plots clean
+.PHONY: all cosim synth smoke layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -95,6 +96,17 @@ crossings: cosim layout
 offset300: layout
 	set -o pipefail; signoff sim signoff/vantune.toml offset --corner tt,ss_cold --samples 300 \
 	  -j $(JOBS) --out build/offset300 2>&1 | tee build/offset300.log
+
+# Trim at 27 C and 1.8 V at tt, ss and ff, then the held code at -40 C,
+# 125 C, 1.62 V and 1.98 V.
+drift: cosim layout
+	set -o pipefail; signoff sim sweeps/drift.toml drift --corner $(DRIFT) \
+	  -j $(JOBS) --out build/drift 2>&1 | tee build/drift.log
+
+# Trim at ff_cold with a tester that leaves a repeated strobe high.
+holding: cosim layout
+	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
+	  --out build/holding 2>&1 | tee build/holding.log
 
 # Datasheet plot from the last signoff run; needs matplotlib, not used by CI.
 plots:
