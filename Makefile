@@ -15,7 +15,7 @@ CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f 
 DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding plots clean
+.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -49,6 +49,10 @@ smoke: build/logic/smoke.vvp
 build/logic/smoke.vvp: $(RTL) tests/logic/trim_search_smoke.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# The stock OpenROAD flow on the search logic; signoff runs it as the flow bench.
+flow:
+	signoff sim signoff/vantune.toml flow --out build/flow
 
 # --------------------------------------------------------------- layout ---
 
@@ -84,6 +88,10 @@ test: all pytest signoff
 # The corner is checked before anything is built.
 trim: known-corner cosim layout
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
+
+# Model against the transistors at one corner, as the model bench runs it.
+model: known-corner layout
+	signoff sim signoff/vantune.toml model --corner $(CORNER) --out build/model
 
 # ------------------------------------------------------- runs outside CI ---
 
