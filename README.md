@@ -118,8 +118,13 @@ tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, R and C high), ss_hot (1.62 V,
 | offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 10.0 mV | ss_hot | extracted op-amp, V2 |
 | supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.47 mA | ff_cold | extracted op-amp, V2 |
 | noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 84.4 µVrms | tt | extracted op-amp, V2 |
-| model_f3db | ≤ 3% | not built | | pending |
-| logic and flow rows | | not built | | pending |
+| model_f3db, model against transistors over the eight codes | ≤ 3% | 1.56% | ff_cold | model and extracted op-amp, M2 |
+| flow_violations, routing and antenna | 0 | 0 | no corner | flow, F1 |
+| flow_period | ≤ 20 ns | 20 ns | no corner | flow, F1 |
+| flow_derate, early and late | ≥ 5% | 5% | no corner | flow, F1 |
+| setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, F1 |
+| hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, F1 |
+| logic_bench, logic_reset | 0 | not built | | pending |
 
 The project holds some figures of its own, listed in the next table.
 
@@ -138,6 +143,8 @@ The project holds some figures of its own, listed in the next table.
 | trim_reload, code after reset and reload | 1 | 1 | all | extracted op-amp, V2 |
 | logic_smoke, failed checks of the logic smoke bench | 0 | 0 of 36 | no corner | RTL, V2 |
 | ol_gain, op-amp alone into 10 pF and 10 kΩ (signoff/opamp.toml) | ≥ 55 dB | 61.2 dB | ss_hot | extracted, V2 |
+| model_code_match, search code from model and transistor corners | 1 | 1 | all | model, M2 |
+| model_step_min / _max, corner step of one count in the model | ≥ 5% / ≤ 22% | 8.43% / 17.49% | ss_cold / ff_cold | model, M2 |
 
 The search lands at code 100 at tt, 010 at ss_cold and ss_hot and 111 at
 ff_cold. The response at codes 000, 100 and 111 is plotted in
@@ -147,7 +154,37 @@ analysis. Both planted faults are caught: the damping-bank unit drawn at the
 loop unit's length by bank_ratio_high, and the input-pair row with its gates
 exchanged by LVS.
 
-### 4.2 Crossing corners
+### 4.2 Model against the transistors
+
+The model (model/filter_model.sv) is the Tow-Thomas loop in its
+differential half circuit. Each op-amp has a finite DC gain, a dominant pole
+set by its GBW, a second pole, an input offset and a cubic output term, and
+each virtual ground carries its bank, wire and op-amp input capacitance. It
+steps on a 25 ps grid in Icarus, and model/corner_meter.sv takes its corner
+from the Fourier sum of its impulse response. The model bench takes every
+parameter from block simulations at its corner, never from the filter's own
+response: the op-amps in open loop into their loads in the filter (gain and
+phase at 1.6 MHz fit the two poles), an inverting amplifier of gain -1 for
+HD3, each bank's resistance and virtual-ground capacitance at the eight
+codes, the integrating MIM and the estimated wire loads of spice/network.sp.
+
+The next table gives the corners of run M2 (`make model` at the four
+corners on commit ccc8415, extracted op-amp).
+
+| Code | tt model / transistors | ss_cold | ss_hot | ff_cold |
+|------|------------------------|---------|--------|---------|
+| 000 | 2.6773 / 2.6777 MHz | 2.1287 / 2.1291 | 1.9886 / 1.9898 | 3.6271 / 3.6269 |
+| 100 | 1.5780 / 1.5907 MHz | 1.2676 / 1.2776 | 1.1757 / 1.1848 | 2.1329 / 2.1499 |
+| 111 | 1.2059 / 1.2249 MHz | 0.9721 / 0.9869 | 0.9000 / 0.9129 | 1.6289 / 1.6547 |
+
+The model reads low by about 0.2% per count at every corner, from 0.0% at
+code 000 to 1.4 to 1.6% at code 111. The trend follows the bank resistance
+and not the op-amp corner, which points to the banks' distributed
+capacitance, held in the model only as a shunt at the virtual-ground end.
+This was not tested further. The search rule picks the same code from both
+tables at every corner (100, 010, 010 and 111).
+
+### 4.3 Crossing corners
 
 The short benches were run once at eight crossings, every one at 1.62 V:
 ss and sf at 125 °C with low R and C, ss at -40 °C with low R and C, ff at
@@ -184,14 +221,14 @@ first string banks) and sf_hot_rclow (trim_mode_diff).
 | pm_oa2_cm_000 / _111 | ss_hot_rclow | 54.6° / 53.9° | 82.7° / 85.1° |
 | pm_oa1_cm_000 / _111 | ss_hot_rclow | 62.9° / 59.0° | 89.3° / 89.3° |
 
-### 4.3 Offset over 300 seeds
+### 4.4 Offset over 300 seeds
 
 Run M1 is `make offset300` (300 fixed seeds, op-amp extracted). The output
 offset has a mean of 0.17 mV and σ of 2.46 mV at tt, so |mean| + 3σ is
 7.56 mV. At ss_cold the mean is 0.18 mV and σ 2.55 mV, which gives 7.82 mV.
 The 30-seed row in CI reads 10.0 mV at worst (ss_hot).
 
-### 4.4 Distortion against amplitude
+### 4.5 Distortion against amplitude
 
 THD at 100 kHz and ss_cold is listed in the next table. Run T0 is the trim
 bench's THD deck on the first cut's circuit at its searched code 011, and
@@ -204,11 +241,43 @@ with the source scaled to the listed amplitude.
 | 1.5 Vppd | -73.0 dB | -103.8 dB |
 | 2.0 Vppd | -69.7 dB | -94.1 dB |
 
-### 4.5 Runs
+### 4.6 Held-code drift
+
+Run DR1 (`make drift`, commit fb49e75, extracted op-amp) trims at 27 °C and
+1.8 V with the whole tester search, holds the code and measures the
+normal-mode corner at the other conditions. The next table gives the drift
+from the corner at the trim condition.
+
+| Corner, passives | Code | 27 °C, 1.8 V | -40 °C | 125 °C | 1.62 V | 1.98 V |
+|------------------|------|--------------|--------|--------|--------|--------|
+| tt, nominal | 100 | 1.5906 MHz | +2.47% | -5.35% | -0.05% | -0.01% |
+| ss, R and C high | 010 | 1.5671 MHz | +2.39% | -5.27% | -0.25% | +0.06% |
+| ff, R and C low | 110 | 1.7489 MHz | +2.48% | -5.42% | +0.04% | -0.05% |
+
+The drift comes from the temperature coefficient of res_high_po. At ff the
+search stops at the first code inside the window, near its upper edge, so
+the held corner reaches 1.792 MHz at -40 °C. Drift is not a row of the
+specification. doc/figures/drift.png plots the table (doc/plot_drift.py).
+
+### 4.7 Tester that holds its strobe
+
+Run H1 (`make holding`, commit fb49e75) trims at ff_cold with a tester that
+leaves too_high high when the next step needs it again. The first strobe
+steps the code from 100 (2.151 MHz) to 101 (1.955 MHz). No further rising
+edge reaches the logic, so the code stays at 101 with done clear until the
+tester's limit of nine strobes, and the filter ends outside the window. This
+is the specified behaviour of a held strobe, and it fails the trim, so the
+tester must release each strobe before its next measurement (section 3.2).
+
+### 4.8 Runs
 
 Run V2 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores, in which
 `make test` took 1382 s. A `signoff run` on the same netlists before the
-last documentation commit gave the same figures to every digit. Runs X1 and M1 were made on the same netlists. Run X0
+last documentation commit gave the same figures to every digit. Runs X1 and M1 were made on the same netlists. Run M2 is the model bench at the
+four corners (`signoff sim`, working tree of commit ccc8415). Run F1 is the
+flow bench on commit 7ed85a0, three times from clean folders with the same
+figures. Runs DR1 and H1 ran together on commit fb49e75 with three ngspice
+processes. Run X0
 and run R10 (the stb bench at the four corners, which gave the 32 phase
 margins of run S1 to within 0.001°) were made on the commit that moved the
 probes into the bench, whose circuit is the first cut's.
@@ -252,6 +321,8 @@ signoff/, then print the pending list.
 
 ```
 make test
+make model CORNER=ss_cold   # model against the transistors at one corner
+make flow                   # stock OpenROAD flow on trim_search
 ```
 
 The runs below are too long for CI. Their results are recorded in
@@ -260,6 +331,8 @@ section 4.
 ```
 make crossings              # every short bench at the eight crossings
 make offset300              # offset bench, 300 seeds at tt and ss_cold
+make drift                  # held-code drift at tt, ss and ff
+make holding                # trim at ff_cold with a strobe-holding tester
 make layout-plot            # doc/figures/opamp_layout.png, KLayout's Python
 make plots RUN="run V2"     # doc/figures/ac_response.png, needs matplotlib
 ```
@@ -277,6 +350,7 @@ The project needs the commands below, which come with the machine image.
 | Magic, Netgen, KLayout | op-amp layout, its DRC, extraction and LVS |
 | sky130A PDK in $PDK_ROOT | device models, device procedures and the standard-cell netlists |
 | Python 3.11, numpy, pytest | the vantune extractors and their tests |
+| OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd | the flow bench on trim_search |
 
 `.ci/run` installs the Python packages and make, and stops if a tool of the
 image is missing.
@@ -305,9 +379,11 @@ change has had no review by a reader without a part in it.
 | spice/ | one hand-written subcircuit per block, the passive network and the filter top |
 | layout/ | the Magic script of the op-amp |
 | rtl/ | trim_search and its co-simulation wrapper |
+| model/ | the real-number model of the filter and its corner meter |
+| flow/ | the stock-flow settings, constraints and timing script of trim_search |
 | benches/ | ngspice decks, the trim command bench, the fixture and the post scripts |
 | vantune/ | corner, THD, phase-margin and gain-margin extractors |
 | tests/ | Python tests, the logic smoke bench, cases and planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| sweeps/ | the configuration of the crossing runs outside CI |
+| sweeps/ | the configurations of the crossing, drift and holding-tester runs outside CI |
 | doc/ | design review, design failures, figures and their generators |
