@@ -116,9 +116,13 @@ holding: cosim layout
 	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
 	  --out build/holding 2>&1 | tee build/holding.log
 
-# Datasheet plot from the last signoff run; needs matplotlib, not used by CI.
+# Datasheet plots from the last signoff run (RUN names it) and the last
+# drift run. matplotlib is an optional dependency, installed here only.
 plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[plot]"
 	$(PYTHON) doc/plot_response.py build/signoff/vantune/spec doc/figures/ac_response.png "$(RUN)"
+	$(PYTHON) doc/plot_model.py doc/figures "$(RUN)" build/signoff/vantune/spec
+	$(PYTHON) doc/plot_drift.py build/drift/spec doc/figures/drift.png "run DR1, extracted op-amp"
 
 known-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

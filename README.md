@@ -182,7 +182,10 @@ code 000 to 1.4 to 1.6% at code 111. The trend follows the bank resistance
 and not the op-amp corner, which points to the banks' distributed
 capacitance, held in the model only as a shunt at the virtual-ground end.
 This was not tested further. The search rule picks the same code from both
-tables at every corner (100, 010, 010 and 111).
+tables at every corner (100, 010, 010 and 111). doc/figures/model_error.png
+plots the error at every code and corner, and doc/figures/response_codes.png
+the transistor response at the eight codes at tt (both by doc/plot_model.py
+from run M2).
 
 ### 4.3 Crossing corners
 
@@ -334,7 +337,7 @@ make offset300              # offset bench, 300 seeds at tt and ss_cold
 make drift                  # held-code drift at tt, ss and ff
 make holding                # trim at ff_cold with a strobe-holding tester
 make layout-plot            # doc/figures/opamp_layout.png, KLayout's Python
-make plots RUN="run V2"     # doc/figures/ac_response.png, needs matplotlib
+make plots RUN="run V3"     # the figures of doc/figures but the layout, installs matplotlib
 ```
 
 ## 7 Tools
