@@ -56,7 +56,8 @@ covers it.
      - high
      - None within res_high_po, which the specification names. The drift is
        to be measured and published.
-     - Drift target outside CI, not built yet (pending).
+     - ``make drift``, run DR1: -5.3% to -5.4% at 125 °C and +2.4% to +2.5%
+       at -40 °C, published in the README.
    * - R5
      - With the code-100 corner at 1.60 MHz, ss_cold lands 0.3% inside the
        window, and a 1% gap between the test-mode and normal-mode corners
@@ -72,7 +73,8 @@ covers it.
      - high
      - The model also takes each integrating capacitor, the second pole and
        each code's bank capacitance.
-     - Model bench, not built yet (pending).
+     - model bench, row model_f3db at four corners (run M2: 1.56% worst),
+       with virtual-ground capacitance per code from the bank simulations.
    * - R7
      - At 1.4 mV input offset per op-amp, a 30-seed estimate of the output
        offset exceeds 20 mV in 12% of seed sets.
