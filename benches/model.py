@@ -20,6 +20,7 @@ SOURCES = [ROOT / "model" / "filter_model.sv", ROOT / "model" / "corner_meter.sv
 F_LOW_MHZ = 1.44
 F_HIGH_MHZ = 1.76
 CODE_START = 4
+MAX_STROBES = 9
 
 
 # ----------------------------------------------------------------------------
@@ -79,21 +80,23 @@ def model_corners(parameters: Path) -> list[float]:
 # Search rule on a table of corners
 # ----------------------------------------------------------------------------
 
-def searched_code(corners: list[float]) -> tuple[int, bool]:
-    """Code where the tester stops, and whether it stopped out of range."""
+def searched_code(corners: list[float]) -> tuple[int, str]:
+    """Code where the tester stops, and why: in window, out of range, or strobe limit."""
     code = CODE_START
-    for _ in range(len(corners)):
+    for _ in range(MAX_STROBES):
         if corners[code] > F_HIGH_MHZ:
             if code == 7:
-                return code, True
+                return code, "out of range"
             code += 1
         elif corners[code] < F_LOW_MHZ:
             if code == 0:
-                return code, True
+                return code, "out of range"
             code -= 1
         else:
-            return code, False
-    raise BlockError("search did not settle within eight steps")
+            return code, "in window"
+    # A corner that does not fall with the code can send the tester back and
+    # forth until its strobe limit.
+    return code, "strobe limit"
 
 
 def main() -> int:
@@ -107,12 +110,13 @@ def main() -> int:
               f"error {errors[code]:+.3f} %")
     steps = [(model[code] / model[code + 1] - 1) * 100 for code in range(7)]
 
-    model_code, model_out = searched_code(model)
-    transistor_code, transistor_out = searched_code(transistors)
-    print(f"search picks code {model_code:03b} on the model and {transistor_code:03b} on the transistors")
+    model_code, model_end = searched_code(model)
+    transistor_code, transistor_end = searched_code(transistors)
+    print(f"search ends at code {model_code:03b} ({model_end}) on the model "
+          f"and at {transistor_code:03b} ({transistor_end}) on the transistors")
 
     print(f"f3db_err_pct = {max(abs(error) for error in errors):.6g}")
-    print(f"code_match = {int(model_code == transistor_code and model_out == transistor_out)}")
+    print(f"code_match = {int(model_code == transistor_code and model_end == transistor_end)}")
     print(f"step_min_pct = {min(steps):.6g}")
     print(f"step_max_pct = {max(steps):.6g}")
     return 0
