@@ -15,7 +15,7 @@ CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f 
 DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding plots clean
+.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding yield plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -115,6 +115,19 @@ drift: cosim layout
 holding: cosim layout
 	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
 	  --out build/holding 2>&1 | tee build/holding.log
+
+# Model trim over 1000 draws of process and mismatch. The logic bench at tt
+# leaves the block parameters and its compiled bench in its run folder, and
+# the bench runs again there with the longer count. The plot needs matplotlib
+# (make plots installs it).
+YIELD_RUN := build/yield/run/spec/logic/tt
+
+yield: layout
+	signoff sim signoff/vantune.toml logic --corner tt --out build/yield/run
+	vvp -n $(YIELD_RUN)/trim_search_bench.vvp +parameters=$(YIELD_RUN)/model_parameters.txt \
+	  +draws=1000 +corners=build/yield/corners.txt > build/yield/yield.log
+	@grep -E "^(failures|trim_yield_pct) = " build/yield/yield.log
+	$(PYTHON) doc/plot_yield.py build/yield/corners.txt doc/figures/yield.png
 
 # Datasheet plots from the last signoff run (RUN names it) and the last
 # drift run. matplotlib is an optional dependency, installed here only.
