@@ -124,7 +124,8 @@ tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, R and C high), ss_hot (1.62 V,
 | flow_derate, early and late | ≥ 5% | 5% | no corner | flow, F1 |
 | setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, F1 |
 | hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, F1 |
-| logic_bench, logic_reset | 0 | not built | | pending |
+| logic_bench, failed checks of the search bench around the model | 0 | 0 of 671 | tt | model and RTL, L1 |
+| logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, L1 |
 
 The project holds some figures of its own, listed in the next table.
 
@@ -186,6 +187,15 @@ tables at every corner (100, 010, 010 and 111). doc/figures/model_error.png
 plots the error at every code and corner, and doc/figures/response_codes.png
 the transistor response at the eight codes at tt (both by doc/plot_model.py
 from run M2).
+
+The logic bench (tests/logic/trim_search_bench.sv) runs trim_search on
+the model at the block parameters of its corner and over 200 draws spread
+by the PDK's R and C process spread and mismatch, and drives every sequence
+of section 3.2: reset in a search, leaving and re-entering test mode, a held
+strobe, both strobes together, strobes at the two-clock minimum, out_of_range
+at both ends with parameters outside the reach, and code_load outside test
+mode at minimum timing. Run L1 gave a model trim yield of 100% over the 200
+draws.
 
 ### 4.3 Crossing corners
 
@@ -277,7 +287,8 @@ tester must release each strobe before its next measurement (section 3.2).
 Run V2 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores, in which
 `make test` took 1382 s. A `signoff run` on the same netlists before the
 last documentation commit gave the same figures to every digit. Runs X1 and M1 were made on the same netlists. Run M2 is the model bench at the
-four corners (`signoff sim`, working tree of commit ccc8415). Run F1 is the
+four corners (`signoff sim`, working tree of commit ccc8415). Run L1 is the
+logic bench at tt (`signoff sim`, commit 88b9a4a). Run F1 is the
 flow bench on commit 7ed85a0, three times from clean folders with the same
 figures. Runs DR1 and H1 ran together on commit fb49e75 with three ngspice
 processes. Run X0
@@ -360,15 +371,15 @@ image is missing.
 
 ## 8 Open items
 
-signoff/pending lists what is not met or not built yet. Not built are the
-real-number model and its bench, the logic bench around the model, the
-OpenROAD flow, the two planted faults that come with those parts, the
-held-code drift run and the trim run with a holding tester. One row is met
-at the four corners but missed at three crossings: trim_mode_diff reads
-0.108% to 0.119% at ss, sf and fs at 125 °C with low R and C (section 4.2),
-against 0.1%. signoff/vantune.toml ends SIGNOFF OPEN on the unbuilt parts,
-signoff/crossings.toml SIGNOFF OPEN on trim_mode_diff, and signoff/opamp.toml
-SIGNOFF PASS.
+signoff/pending lists what is not met. Every row of the specification is
+built. One own row is met at the four corners but missed at three
+crossings: trim_mode_diff reads 0.108% to 0.119% at ss, sf and fs at 125 °C
+with low R and C (section 4.3), against 0.1%, after three recorded attempts.
+signoff/crossings.toml ends SIGNOFF OPEN on it.
+
+The datasheet has six of the planned figures. The search trace at ss_cold
+and ff_cold, the THD spectrum at the worst corner and the loop gain of the
+first op-amp's differential loop are not plotted yet.
 
 The bank is a tapped string with one closed gate, in place of the binary
 bank with one bypass gate per bit that the specification describes, because
