@@ -195,7 +195,12 @@ of section 3.2: reset in a search, leaving and re-entering test mode, a held
 strobe, both strobes together, strobes at the two-clock minimum, out_of_range
 at both ends with parameters outside the reach, and code_load outside test
 mode at minimum timing. Run L1 gave a model trim yield of 100% over the 200
-draws.
+draws. Run Y1 (`make yield`, 1000 draws of the same bench at tt) also gave
+100%: 968 dies land at code 100, 21 at 011 and 11 at 101, from an untrimmed
+code-100 corner of 1.579 MHz mean and 4.58% σ. doc/figures/yield.png
+(doc/plot_yield.py) shows the landed corners. The PDK's R and C corner files
+sit at about four process σ, so out_of_range is reached only by the scaled
+dies of the sequence tests.
 
 ### 4.3 Crossing corners
 
@@ -284,11 +289,16 @@ tester must release each strobe before its next measurement (section 3.2).
 
 ### 4.8 Runs
 
-Run V2 is `bash .ci/run` on a clean clone on 2026-12-24, 8 cores, in which
-`make test` took 1382 s. A `signoff run` on the same netlists before the
+Run V3 is `bash .ci/run` on a clean clone of commit 8da509e with an empty
+HOME on 2026-12-24, 8 cores, in which `make test` took 1855 s. It gave every
+figure of run V2 to the printed digits, the model, logic and flow figures
+of runs M2, L1 and F1, and caught all three faults of signoff/vantune.toml
+(SIGNOFF PASS). Run V2 is the same command on the op-amp's last circuit
+change, in which `make test` took 1382 s. A `signoff run` on the same netlists before the
 last documentation commit gave the same figures to every digit. Runs X1 and M1 were made on the same netlists. Run M2 is the model bench at the
 four corners (`signoff sim`, working tree of commit ccc8415). Run L1 is the
-logic bench at tt (`signoff sim`, commit 88b9a4a). Run F1 is the
+logic bench at tt (`signoff sim`, commit 88b9a4a), and run Y1 its 1000-draw
+form on the same tree. Run F1 is the
 flow bench on commit 7ed85a0, three times from clean folders with the same
 figures. Runs DR1 and H1 ran together on commit fb49e75 with three ngspice
 processes. Run X0
@@ -347,6 +357,7 @@ make crossings              # every short bench at the eight crossings
 make offset300              # offset bench, 300 seeds at tt and ss_cold
 make drift                  # held-code drift at tt, ss and ff
 make holding                # trim at ff_cold with a strobe-holding tester
+make yield                  # model search over 1000 draws, doc/figures/yield.png
 make layout-plot            # doc/figures/opamp_layout.png, KLayout's Python
 make plots RUN="run V3"     # the figures of doc/figures but the layout, installs matplotlib
 ```
@@ -377,7 +388,7 @@ crossings: trim_mode_diff reads 0.108% to 0.119% at ss, sf and fs at 125 °C
 with low R and C (section 4.3), against 0.1%, after three recorded attempts.
 signoff/crossings.toml ends SIGNOFF OPEN on it.
 
-The datasheet has six of the planned figures. The search trace at ss_cold
+The datasheet has six figures of the filter and its layout. The search trace at ss_cold
 and ff_cold, the THD spectrum at the worst corner and the loop gain of the
 first op-amp's differential loop are not plotted yet.
 
