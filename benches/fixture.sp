@@ -18,11 +18,14 @@ xbus  atb0 atb1 atb2 atb3 t0 t1 t2 t3 0 tester_bus
 * ----------------------------------------------------------------------------
 * ADC sampling network, 2 pF per side behind a transmission gate
 * ----------------------------------------------------------------------------
+* The gate is sized as an ADC's sampling switch: 340 Ohm at ss, 1.62 V,
+* -40 C with the channel at VDD/2 (at most 500 Ohm), so it settles 2 pF to
+* 10 bits within 10 ns at every corner.
 .subckt adc_load outp outn on onb vdd vss
-xswnp outp on  sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswpp outp onb sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswnn outn on  sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswpn outn onb sn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswnp outp on  sp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xswpp outp onb sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9  as=5.8 pd=20.58 ps=41.16
+xswnn outn on  sn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xswpn outn onb sn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9  as=5.8 pd=20.58 ps=41.16
 xcp   sp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcn   sn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends adc_load

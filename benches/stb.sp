@@ -13,7 +13,8 @@ stb: loop gain of both op-amps, differential and common mode, codes 000 and 111
 * Opened there, the first op-amp leaves a positive differential path
 * through the second op-amp, the feedback bank and the damping bank, so its
 * differential loop gain starts near -180 degrees and is read so.
-* Modes: 0 normal with the ADC switch closed, 1 normal with it open, 2 test.
+* Modes: 0 normal with the ADC switch closed, 1 normal with it open, 2 test,
+* 3 the switch open and 2 pF straight on each output, a bound on the sampler.
 
 .include spice/network.sp
 .include benches/fixture.sp
@@ -26,6 +27,10 @@ xoa2 vg2p vg2n a2p a2n outp outn vcm ib2 vdd 0 opamp
 xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_on adc_onb vdd surround
 vsp  sp 0 {vdd/2}
 vsn  sn 0 {vdd/2}
+
+* bounding load, 2 pF in mode 3 only
+cbp  outp 0 1e-18
+cbn  outn 0 1e-18
 
 * loop probes, load side first
 vp1p o1p  a1p dc 0 ac 0
@@ -61,11 +66,15 @@ foreach code 0 7
   alter vc1 dc = (floor($code / 2) % 2) * $vhi
   alter vc2 dc = floor($code / 4) * $vhi
 
-  foreach mode 0 1 2
+  foreach mode 0 1 2 3
     if $mode = 0
       alter vadc dc = $vhi
       alter vadcn dc = 0
       alter vtm dc = 0
+      alter @c.xrigv.cbp[capacitance] = 1e-18
+      alter @c.xrigv.cbn[capacitance] = 1e-18
+      alter @c.xrigi.cbp[capacitance] = 1e-18
+      alter @c.xrigi.cbn[capacitance] = 1e-18
     end
     if $mode = 1
       alter vadc dc = 0
@@ -73,6 +82,13 @@ foreach code 0 7
     end
     if $mode = 2
       alter vtm dc = $vhi
+    end
+    if $mode = 3
+      alter vtm dc = 0
+      alter @c.xrigv.cbp[capacitance] = 2e-12
+      alter @c.xrigv.cbn[capacitance] = 2e-12
+      alter @c.xrigi.cbp[capacitance] = 2e-12
+      alter @c.xrigi.cbn[capacitance] = 2e-12
     end
     let idx = $code * 10 + $mode
     set idx = $&idx

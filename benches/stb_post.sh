@@ -12,7 +12,7 @@ for stage in 1 2; do
     for code in 000 111; do
       prefix=oa${stage}${loop}
       [ $code = 111 ] && prefix=oa${stage}${loop}7
-      files="${prefix}0 ${prefix}1 ${prefix}2"
+      files="${prefix}0 ${prefix}1 ${prefix}2 ${prefix}3"
       python3 -m vantune margin "pm_oa${stage}_${loop}_${code}_deg" $files $flag
       python3 -m vantune gain-margin "gm_oa${stage}_${loop}_${code}_db" $files $flag
     done

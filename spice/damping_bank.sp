@@ -1,65 +1,37 @@
 * ============================================================================
-* damping_bank.sp               Damping bank, Q * R = 7.27 kOhm at code 100
+* damping_bank.sp               Damping bank, Q * R = 7.25 kOhm at code 100
 * ============================================================================
-* Same tapped string as resistor_bank on a 2.90 kOhm unit (res_high_po
-* w=1.41 l=11.385). A shorter unit of the same width keeps the head share
-* close to the loop unit's, so R2/R holds 0.7071 over temperature. Switches
-* are 1.414x wider to keep Ron/R equal to the loop bank's.
+* The binary bank of resistor_bank on a 2.90 kOhm unit (res_high_po w=1.41
+* l=11.385). A shorter unit of the same width keeps the head share close to
+* the loop unit's, so R2/R holds 0.7071 over temperature. Gates are 1.414x
+* wider, so Ron/R equals the loop bank's.
 
-.subckt damping_bank a vg sel0 sel0n sel1 sel1n sel2 sel2n sel3 sel3n
-+ sel4 sel4n sel5 sel5n sel6 sel6n sel7 sel7n vdd vss
+.subckt damping_bank a vg byp0 byp0n byp1 byp1n byp2 byp2n vdd vss
 
-* fixed part, 4.35 kOhm
+* fixed part, 1.5 units
 xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xf1  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xf2  f1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xf1  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xf2  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
 
-* steps, 0.725 kOhm each
-xs1a t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs1b t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs1c t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs1d t0 t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs2a t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs2b t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs2c t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs2d t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs3a t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs3b t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs3c t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs3d t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs4a t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs4b t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs4c t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs4d t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs5a t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs5b t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs5c t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs5d t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs6a t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs6b t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs6c t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs6d t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs7a t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs7b t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs7c t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
-xs7d t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+* bit 2, one unit
+xb2  n2 n1 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
 
-* tap switches, one closed per code
-xn0  t0 sel0  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp0  t0 sel0n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn1  t1 sel1  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp1  t1 sel1n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn2  t2 sel2  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp2  t2 sel2n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn3  t3 sel3  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp3  t3 sel3n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn4  t4 sel4  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp4  t4 sel4n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn5  t5 sel5  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp5  t5 sel5n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn6  t6 sel6  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp6  t6 sel6n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
-xn7  t7 sel7  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=16 ad=24.65 as=27.73 pd=174.6 ps=196.5
-xp7  t7 sel7n vg vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=0.35 nf=12 ad=16.38 as=19.12 pd=116.5 ps=135.9
+* bit 1, half a unit
+xb1a n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xb1b n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+
+* bit 0, a quarter unit
+xb0a n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xb0b n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xb0c n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+xb0d n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=11.385
+
+* bypass gates, the loop bank's fingers at 1.414 times their width
+xn0  n0 byp0  vg vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=12 ad=24.65  as=28.76  pd=173.5  ps=202.4
+xp0  n0 byp0n vg vdd sky130_fd_pr__pfet_01v8_lvt w=28  l=0.35 nf=2  ad=4.06   as=8.12   pd=28.58  ps=57.16
+xn1  n1 byp1  n0 vss sky130_fd_pr__nfet_01v8_lvt w=127 l=0.15 nf=10 ad=18.41  as=22.1   pd=129.9  ps=155.9
+xp1  n1 byp1n n0 vdd sky130_fd_pr__pfet_01v8_lvt w=148 l=0.35 nf=10 ad=21.46  as=25.75  pd=150.9  ps=181.1
+xn2  n2 byp2  n1 vss sky130_fd_pr__nfet_01v8_lvt w=153 l=0.15 nf=12 ad=22.18  as=25.88  pd=156.5  ps=182.6
+xp2  n2 byp2n n1 vdd sky130_fd_pr__pfet_01v8_lvt w=178 l=0.35 nf=12 ad=25.81  as=30.11  pd=181.5  ps=211.7
 
 .ends damping_bank
