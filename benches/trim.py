@@ -26,13 +26,24 @@ MAX_STROBES = 9
 THD_F0_HZ = 100e3
 THD_VPPD = 1.0
 
-# tester timing (ns)
-CLOCK_NS = 20.0
-RESET_NS = 200.0
-ENTRY_NS = 400.0
-STROBE_NS = 200.0
-GAP_NS = 400.0
-EDGE_NS = 0.5
+# search logic
+STROBES    = ("too_high", "too_low")
+CODE_RESET = 0b100
+CODE_MAX   = 0b111
+CODE_MIN   = 0b000
+INPUTS     = ("clk", "rst_n", "test_mode", "too_high", "too_low",
+              "code_in0", "code_in1", "code_in2", "code_load")
+OUTPUTS    = ("c0", "c1", "c2", "done", "oor")
+
+# tester, firmware and transient timing (ns)
+CLOCK_NS  = 20.0
+EDGE_NS   = 0.5
+RESET_NS  = 5 * CLOCK_NS
+SETTLE_NS = 6 * CLOCK_NS
+STROBE_NS = 4 * CLOCK_NS
+LOAD_NS   = 2 * CLOCK_NS
+HOLD_NS   = 4 * CLOCK_NS
+STEP_NS   = 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +109,7 @@ def run(name: str, text: str) -> str:
     deck = RUN / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True,
-                            text=True, timeout=1800, stdin=subprocess.DEVNULL)
+                            text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (RUN / f"{name}.log").write_text(log)
     # A d_cosim that cannot load its design only warns and holds its outputs
@@ -111,9 +122,114 @@ def run(name: str, text: str) -> str:
     return log
 
 
+def measured(log: str, name: str) -> float:
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise RuntimeError(f"measure {name} missing from the ngspice log")
+
+
 # ----------------------------------------------------------------------------
-# Logic in the loop
+# Tester rules
 # ----------------------------------------------------------------------------
+
+def next_strobe(f3db_mhz: float) -> str | None:
+    """Strobe for a test-mode corner, or None inside the window."""
+    if f3db_mhz > F_HIGH_HZ / 1e6:
+        return "too_high"
+    if f3db_mhz < F_LOW_HZ / 1e6:
+        return "too_low"
+    return None
+
+
+def step_code(code: int, out_of_range: int, strobe: str, rising: bool) -> tuple[int, int]:
+    """Code and out_of_range after one strobe."""
+    if strobe not in STROBES:
+        raise ValueError(f"unknown strobe {strobe!r}")
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise ValueError(f"code {code} outside {CODE_MIN:03b} to {CODE_MAX:03b}")
+    if out_of_range or not rising:
+        return code, out_of_range
+    if strobe == "too_high":
+        return (code, 1) if code == CODE_MAX else (code + 1, 0)
+    return (code, 1) if code == CODE_MIN else (code - 1, 0)
+
+
+def search_steps(strobes: list[str], release: bool = True) -> list[tuple[int, int]]:
+    """Code and out_of_range the logic must hold at test-mode entry and after each strobe.
+
+    A held strobe gives no new rising edge, so the repeat of a held strobe
+    does not step.
+    """
+    steps = [(CODE_RESET, 0)]
+    previous = None
+    for strobe in strobes:
+        rising = release or strobe != previous
+        steps.append(step_code(*steps[-1], strobe, rising))
+        previous = strobe
+    return steps
+
+
+# ----------------------------------------------------------------------------
+# Tester and firmware events
+# ----------------------------------------------------------------------------
+
+def sequence(strobes: list[str], reload: int,
+             release: bool = True) -> tuple[dict, list[tuple[str, float]], float]:
+    """Input events as (time, level) per input, pin reads as (step, time), and the end time.
+
+    Without release the tester leaves a strobe high while the next step needs
+    the same one, and the last strobe stays high until done and out_of_range
+    have been read.
+    """
+    for strobe in strobes:
+        if strobe not in STROBES:
+            raise ValueError(f"unknown strobe {strobe!r}")
+    if not CODE_MIN <= reload <= CODE_MAX:
+        raise ValueError(f"reload code {reload} outside {CODE_MIN:03b} to {CODE_MAX:03b}")
+
+    # Inputs change on a falling clock edge, half a period from the sampling
+    # edge, and pins are read one clock before the next input change.
+    events = {key: [] for key in INPUTS[1:]}
+    reads = []
+
+    # reset and test-mode entry
+    events["rst_n"].append((RESET_NS, 1))
+    time = RESET_NS + SETTLE_NS
+    events["test_mode"].append((time, 1))
+    time += SETTLE_NS
+    reads.append(("test-mode entry", time - CLOCK_NS))
+
+    # search
+    for index, strobe in enumerate(strobes):
+        following = strobes[index + 1] if index + 1 < len(strobes) else None
+        events[strobe].append((time, 1))
+        if release or following not in (strobe, None):
+            events[strobe].append((time + STROBE_NS, 0))
+        time += STROBE_NS + SETTLE_NS
+        reads.append((f"strobe {index + 1} ({strobe})", time - CLOCK_NS))
+    if not release and strobes:
+        events[strobes[-1]].append((time, 0))
+        time += SETTLE_NS
+
+    # test-mode exit and a second reset
+    events["test_mode"].append((time, 0))
+    time += SETTLE_NS
+    reads.append(("test-mode exit", time - CLOCK_NS))
+    events["rst_n"] += [(time, 0), (time + RESET_NS, 1)]
+    time += RESET_NS + SETTLE_NS
+    reads.append(("reset", time - 2 * CLOCK_NS))
+
+    # reload at the firmware's minimum timing
+    for bit in range(3):
+        if reload >> bit & 1:
+            events[f"code_in{bit}"] += [(time - CLOCK_NS, 1), (time + HOLD_NS, 0)]
+    events["code_load"] += [(time, 1), (time + LOAD_NS, 0)]
+    time += HOLD_NS + SETTLE_NS
+    reads.append(("reload", time - CLOCK_NS))
+    return events, reads, time
+
 
 def pwl(name: str, node: str, events: list[tuple[float, int]]) -> str:
     """Voltage source starting low and stepping between rails at the given times (ns)."""
@@ -129,58 +245,43 @@ def pwl(name: str, node: str, events: list[tuple[float, int]]) -> str:
     return f"{name} {node} 0 pwl({text})"
 
 
-def sequence(strobes: list[str], reload: int | None, release: bool = True) -> tuple[dict, float]:
-    """Tester and firmware events as (time, level) per input, and the end time.
+# ----------------------------------------------------------------------------
+# Logic in the loop
+# ----------------------------------------------------------------------------
 
-    Without release the tester leaves a strobe high while the next step needs
-    the same one, and the last strobe is high when the pins are read.
-    """
-    events = {key: [] for key in ("rst_n", "test_mode", "too_high", "too_low",
-                                  "code_load", "code_in0", "code_in1", "code_in2")}
-    events["rst_n"] = [(RESET_NS, 1)]
-    events["test_mode"] = [(RESET_NS + CLOCK_NS * 2.5, 1)]
-    time = RESET_NS + ENTRY_NS
-    for index, strobe in enumerate(strobes):
-        following = strobes[index + 1] if index + 1 < len(strobes) else None
-        events[strobe].append((time, 1))
-        if release or following not in (strobe, None):
-            events[strobe].append((time + STROBE_NS, 0))
-        time += STROBE_NS + GAP_NS
-
-    if reload is not None:
-        if not release and strobes:
-            events[strobes[-1]].append((time, 0))
-            time += GAP_NS
-        # leave test mode, reset, then load the stored code with the firmware's
-        # minimum timing: code_load two clocks, code_in held four clocks
-        events["test_mode"].append((time, 0))
-        time += ENTRY_NS
-        events["rst_n"] += [(time, 0), (time + RESET_NS, 1)]
-        time += RESET_NS + ENTRY_NS
-        for bit in range(3):
-            if reload >> bit & 1:
-                events[f"code_in{bit}"] += [(time - CLOCK_NS, 1), (time + 4 * CLOCK_NS, 0)]
-        events["code_load"] += [(time, 1), (time + 2 * CLOCK_NS, 0)]
-        time += ENTRY_NS
-    return events, time + ENTRY_NS
+def level(value: float, pin: str, step: str) -> int:
+    if value < 0.3 * VDD:
+        return 0
+    if value > 0.7 * VDD:
+        return 1
+    raise RuntimeError(f"{step}: pin {pin} at {value:.3g} V, between the logic levels")
 
 
-def logic_run(name: str, strobes: list[str], reload: int | None = None,
-              release: bool = True) -> dict:
-    """Whole circuit from reset with the search logic; pins read at the end."""
-    events, stop = sequence(strobes, reload, release)
-    inputs = ["clk", "rst_n", "test_mode", "too_high", "too_low",
-              "code_in0", "code_in1", "code_in2", "code_load"]
+def check_pins(reads: list[tuple[str, float]], pins: list[dict],
+               expected: list[tuple[int, int]]) -> None:
+    """Fail at the first read whose code or out_of_range differs from the search rules."""
+    if len(pins) < len(expected) or len(reads) < len(expected):
+        raise RuntimeError(f"{len(pins)} pin reads for {len(expected)} expected steps")
+    for (step, _), read, (code, out_of_range) in zip(reads, pins, expected):
+        if (read["code"], read["oor"]) != (code, out_of_range):
+            raise RuntimeError(f"{step}: pins read code {read['code']:03b}, out_of_range "
+                               f"{read['oor']}, expected code {code:03b}, out_of_range "
+                               f"{out_of_range}")
+
+
+def logic_run(name: str, strobes: list[str], reload: int,
+              release: bool = True) -> tuple[list[tuple[str, float]], list[dict]]:
+    """One transient of the whole circuit with the search logic; pins at every read."""
+    events, reads, stop = sequence(strobes, reload, release)
     sources = [f"vclk clk 0 pulse(0 {VDD} {CLOCK_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
                f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)"]
-    sources += [pwl(f"v{key}", key, events[key]) for key in inputs[1:]]
-    outputs = ["c0", "c1", "c2", "done", "oor"]
-    bridged_in = " ".join(f"d_{key}" for key in inputs)
-    bridged_out = " ".join(f"d_{key}" for key in outputs)
+    sources += [pwl(f"v{key}", key, events[key]) for key in INPUTS[1:]]
+    bridged_in = " ".join(f"d_{key}" for key in INPUTS)
+    bridged_out = " ".join(f"d_{key}" for key in OUTPUTS)
 
     # d_cosim lists run from the most significant bit of the wrapper's vectors
-    digital_in = " ".join(f"d_{key}" for key in reversed(inputs))
-    digital_out = " ".join(f"d_{key}" for key in reversed(outputs))
+    digital_in = " ".join(f"d_{key}" for key in reversed(INPUTS))
+    digital_out = " ".join(f"d_{key}" for key in reversed(OUTPUTS))
     text = f"""trim {name}: search logic in the loop
 {bench("", "", adc_on=False, source=quiet_source())}
 * the test-mode line of the filter follows the logic's input pin
@@ -193,34 +294,44 @@ vtmlink tm test_mode 0
 .model to_digital adc_bridge(in_low={0.3 * VDD} in_high={0.7 * VDD})
 .model to_analog dac_bridge(out_low=0 out_high={VDD} t_rise=0.3n t_fall=0.3n)
 .model search d_cosim(simulation="ivlng" sim_args=["{COSIM}"])
-abridge_in [{" ".join(inputs)}] [{bridged_in}] to_digital
+abridge_in [{" ".join(INPUTS)}] [{bridged_in}] to_digital
 alogic [{digital_in}] [{digital_out}] search
-abridge_out [{bridged_out}] [{" ".join(outputs)}] to_analog
+abridge_out [{bridged_out}] [{" ".join(OUTPUTS)}] to_analog
 rdone done 0 100k
 roor oor 0 100k
 
 .control
 set num_threads=1
-tran 1n {stop}n
+tran {STEP_NS}n {stop}n
 """
-    for key in outputs:
-        text += f"meas tran {key}_end find v({key}) at={stop - 1}n\n"
+    for index, (_, time) in enumerate(reads):
+        for key in OUTPUTS:
+            text += f"meas tran {key}_{index} find v({key}) at={time}n\n"
     text += ".endc\n.end\n"
     log = run(name, text)
-    pins = {}
-    for key in outputs:
-        value = measured(log, f"{key}_end")
-        pins[key] = 1 if value > VDD / 2 else 0
-    pins["code"] = pins["c0"] + 2 * pins["c1"] + 4 * pins["c2"]
-    return pins
+
+    pins = []
+    for index, (step, _) in enumerate(reads):
+        read = {key: level(measured(log, f"{key}_{index}"), key, step) for key in OUTPUTS}
+        read["code"] = read["c0"] + 2 * read["c1"] + 4 * read["c2"]
+        pins.append(read)
+    points = next((line.split(":")[1].strip() for line in log.splitlines()
+                   if line.startswith("No. of Data Rows")), "unknown")
+    print(f"logic transient: {stop / 1e3:g} us, {points} timepoints")
+    return reads, pins
 
 
-def measured(log: str, name: str) -> float:
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise RuntimeError(f"measure {name} missing from the ngspice log")
+def verify(strobes: list[str], code: int, release: bool = True) -> dict:
+    """Tester sequence on the logic; code pins checked after entry, each strobe, exit and reset."""
+    reads, pins = logic_run("logic", strobes, code, release)
+    steps = search_steps(strobes, release)
+    for (step, _), read in zip(reads, pins):
+        print(f"pins after {step}: code {read['code']:03b}, done {read['done']}, "
+              f"out_of_range {read['oor']}")
+    check_pins(reads, pins, steps + [steps[-1], (CODE_RESET, 0)])
+    searched = pins[len(strobes)]
+    return {"code": searched["code"], "done": searched["done"], "oor": searched["oor"],
+            "reload": pins[-1]["code"]}
 
 
 # ----------------------------------------------------------------------------
@@ -298,44 +409,45 @@ wrdata thd v(outp) v(outn)
 # ----------------------------------------------------------------------------
 
 def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], dict]:
-    """Tester loop from code 100; strobes sent, (code, corner) per step, last pins."""
+    """Tester loop from code 100 by AC, then the logic over the same strobes.
+
+    Returns the strobes sent, (code, corner) per step, and the pins at the end
+    of the search with the reloaded code.
+    """
     if not COSIM.exists():
         raise RuntimeError(f"{COSIM} is missing; run make first")
 
     strobes = []
     readings = []
     while True:
-        pins = logic_run(f"step{len(strobes)}", strobes, release=release)
-        f3db = corner_at(f"test{len(strobes)}", pins["code"], "test")
-        readings.append((pins["code"], f3db))
-        print(f"step {len(strobes)}: code {pins['code']:03b}, test-mode corner {f3db:.4f} MHz, "
-              f"done {pins['done']}, out_of_range {pins['oor']}")
-        if F_LOW_HZ / 1e6 <= f3db <= F_HIGH_HZ / 1e6 or pins["oor"]:
+        code, out_of_range = search_steps(strobes, release)[-1]
+        f3db = corner_at(f"test{len(strobes)}", code, "test")
+        readings.append((code, f3db))
+        print(f"step {len(strobes)}: code {code:03b}, test-mode corner {f3db:.4f} MHz")
+        strobe = next_strobe(f3db)
+        if strobe is None or out_of_range or len(strobes) == MAX_STROBES:
             break
-        if len(strobes) == MAX_STROBES:
-            break
-        strobes.append("too_high" if f3db > F_HIGH_HZ / 1e6 else "too_low")
-    return strobes, readings, pins
+        strobes.append(strobe)
+
+    return strobes, readings, verify(strobes, code, release)
 
 
-def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
-           release: bool = True) -> None:
-    """Reload the searched code, then print the normal-mode corners and THD."""
+def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) -> None:
+    """Normal-mode corners and THD at the reloaded code."""
     code, f3db_test = readings[-1]
-    final = logic_run("reload", strobes, reload=code, release=release)
-    closed = corner_at("closed", final["code"], "closed")
-    opened = corner_at("open", final["code"], "open")
+    closed = corner_at("closed", pins["reload"], "closed")
+    opened = corner_at("open", pins["reload"], "open")
     worst = max((closed, opened), key=lambda value: abs(value - 1.6))
     difference = max(abs(closed - f3db_test), abs(opened - f3db_test)) / f3db_test * 100
-    thd = thd_at(final["code"])
+    thd = thd_at(pins["reload"])
 
     # Codes are printed as bits in a plain line, because every "name = number"
     # line is read as a figure and 100 would read as one hundred.
-    print(f"searched code {code:03b}, reloaded code {final['code']:03b}")
+    print(f"searched code {code:03b}, reloaded code {pins['reload']:03b}")
     print(f"strobes = {len(strobes)}")
     print(f"done = {pins['done']}")
     print(f"out_of_range = {pins['oor']}")
-    print(f"reload_match = {int(final['code'] == code)}")
+    print(f"reload_match = {int(pins['reload'] == code)}")
     print(f"f3db_test_mhz = {f3db_test:.6g}")
     print(f"f3db_closed_mhz = {closed:.6g}")
     print(f"f3db_open_mhz = {opened:.6g}")
@@ -349,7 +461,7 @@ def main() -> int:
     parser.add_argument("--hold", action="store_true",
                         help="leave a strobe high while the next step needs the same one")
     release = not parser.parse_args().hold
-    report(*search(release), release=release)
+    report(*search(release))
     return 0
 
 

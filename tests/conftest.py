@@ -1,6 +1,9 @@
 # ============================================================================
-# conftest.py                   Command line fixtures for the tests
+# conftest.py                   Command line and bench fixtures for the tests
 # ============================================================================
+
+import importlib.util
+from pathlib import Path
 
 import pytest
 
@@ -29,3 +32,22 @@ def refused(run):
         return err
 
     return run_refused
+
+
+@pytest.fixture
+def trim(monkeypatch, tmp_path):
+    """benches/trim.py as a module, with the environment of a signoff run at tt."""
+    environment = {
+        "SIGNOFF_DIR":     tmp_path,
+        "SIGNOFF_HEADER":  tmp_path / "header.spice",
+        "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+        "SIGNOFF_VDD":     "1.8",
+        "SIGNOFF_TEMP":    "27",
+    }
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+    path = Path(__file__).parent.parent / "benches" / "trim.py"
+    spec = importlib.util.spec_from_file_location("trim", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
