@@ -90,8 +90,10 @@ proc devcell {name type params x y {orient 0}} {
 
 # -------------------------------------------------------------- fingers ---
 # A transistor lists the net of each diffusion strip (nf + 1) and of each
-# gate (nf). A dummy gate is "*" and is tied to its outer strip, which
-# carries its neighbour's drain, so the dummy is shorted.
+# gate (nf). A dummy gate and its outer strip are "*" and go to the row's
+# rail. The ABBA order ends a row in drains, so the inner strip stays the
+# edge finger's drain, and that net gets no diffusion beyond this one strip.
+# LVS keeps such a dummy, which has two nets, and the schematic lists it.
 
 proc plain {drain gate source nf} {
   set strips {}; set gates {}
@@ -113,7 +115,7 @@ proc interdigitated {n A B source flip} {
   for {set k 1} {$k <= $n + 1} {incr k} {
     lappend strips [expr {$k % 2 ? [lindex $order [expr {min($k, $n) - 1}] 1] : $source}]
   }
-  set strips [concat [lindex $strips 0] $strips [lindex $strips end]]
+  set strips [concat * $strips *]
   set gates [concat * [lmap o $order { lindex $o 0 }] *]
   return [list $strips $gates]
 }
@@ -291,6 +293,7 @@ proc draw_mos {r entry x0 ybottom} {
   set ygate [expr {$ybottom + $w + [polycont $type]}]
 
   # strips: the rail down into the tap, other nets on tracks
+  set strips [lmap net $strips { expr {$net eq "*" ? $RAIL($r) : $net} }]
   set nets {}
   for {set j 0} {$j <= $nf} {incr j} {
     set net [lindex $strips $j] ; set xs($j) [expr {$cx + ($j - $nf / 2.0) * $pitch}]

@@ -75,4 +75,16 @@ xdetect  kick   sense  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=1.2  nf=
 xpullp   midp   kick   vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; overcomes the loads at ss, -40 C
 xpulln   midn   kick   vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1   ad=1.16  as=1.16  pd=8.58  ps=8.58   ; overcomes the loads at ss, -40 C
 
+* ----------------------------------------------------------------------------
+* Dummies
+* ----------------------------------------------------------------------------
+* Each interdigitated row of the layout ends in a dummy finger at each side,
+* gate and outer strip on the rail, inner strip shared with the edge finger's
+* drain. Such a dummy has two nets, so LVS keeps it and it is listed here.
+xpairdump  midp   vss    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=3    nf=2   ad=2.9   as=5.8   pd=20.58 ps=41.16  ; input pair row ends, off
+xpairdumn  midn   vss    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=3    nf=2   ad=2.9   as=5.8   pd=20.58 ps=41.16  ; input pair row ends, off
+xloaddump  midp   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; load row ends, off
+xloaddumn  midn   vdd    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; load row ends, off
+xdiodedum  cgate  vdd    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; diode row ends, off
+
 .ends opamp
