@@ -15,7 +15,13 @@ CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f 
 DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding yield plots clean
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+endif
+
+.PHONY: install all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding yield plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -65,16 +71,22 @@ build/layout/opamp.gds: layout/opamp.tcl
 	@grep "^opamp:" build/layout/opamp.log || { grep -i error build/layout/opamp.log | head; rm -f $@; exit 1; }
 	@grep -q "^opamp:.* 0 metal3 clashes" build/layout/opamp.log || { rm -f $@; exit 1; }
 
-# Datasheet figure of the drawn op-amp; needs KLayout's Python module.
+# Datasheet figure of the drawn op-amp; $PYTHON_EXE must have KLayout's
+# Python module.
 layout-plot: build/layout/opamp.gds
-	$${PYTHON_EXE:-/opt/eda/bin/python3} doc/plot_layout.py $< doc/figures/opamp_layout.png
+	@[ -n "$$PYTHON_EXE" ] || { echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 2; }
+	$$PYTHON_EXE doc/plot_layout.py $< doc/figures/opamp_layout.png
 
 # ---------------------------------------------------------------- tests ---
 
-pytest:
+# The benches and their post scripts import the vantune package.
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+
+pytest: install
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: install cosim layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -86,33 +98,33 @@ test: all pytest signoff
 # ------------------------------------------------------------- main job ---
 
 # The corner is checked before anything is built.
-trim: known-corner cosim layout
+trim: known-corner install cosim layout
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
 
 # Model against the transistors at one corner, as the model bench runs it.
-model: known-corner layout
+model: known-corner install layout
 	signoff sim signoff/vantune.toml model --corner $(CORNER) --out build/model
 
 # ------------------------------------------------------- runs outside CI ---
 
 # Each short bench once at every crossing, kept or not. The log is kept
 # beside the run folder, which signoff empties first.
-crossings: cosim layout
+crossings: install cosim layout
 	set -o pipefail; signoff sim sweeps/crossings.toml ac stb cm startup startup_latch bank offset trim \
 	  --corner $(CROSS) -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 
-offset300: layout
+offset300: install layout
 	set -o pipefail; signoff sim signoff/vantune.toml offset --corner tt,ss_cold --samples 300 \
 	  -j $(JOBS) --out build/offset300 2>&1 | tee build/offset300.log
 
 # Trim at 27 C and 1.8 V at tt, ss and ff, then the held code at -40 C,
 # 125 C, 1.62 V and 1.98 V.
-drift: cosim layout
+drift: install cosim layout
 	set -o pipefail; signoff sim sweeps/drift.toml drift --corner $(DRIFT) \
 	  -j $(JOBS) --out build/drift 2>&1 | tee build/drift.log
 
 # Trim at ff_cold with a tester that leaves a repeated strobe high.
-holding: cosim layout
+holding: install cosim layout
 	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
 	  --out build/holding 2>&1 | tee build/holding.log
 
@@ -122,7 +134,7 @@ holding: cosim layout
 # (make plots installs it).
 YIELD_RUN := build/yield/run/spec/logic/tt
 
-yield: layout
+yield: install layout
 	signoff sim signoff/vantune.toml logic --corner tt --out build/yield/run
 	vvp -n $(YIELD_RUN)/trim_search_bench.vvp +parameters=$(YIELD_RUN)/model_parameters.txt \
 	  +draws=1000 +corners=build/yield/corners.txt > build/yield/yield.log

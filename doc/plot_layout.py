@@ -15,9 +15,12 @@ MARGIN = 4.0
 
 
 def main(gds: str, png: str) -> None:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        sys.exit("plot_layout: PDK_ROOT is not set; it must name the folder that holds sky130A")
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.load_layer_props(os.path.join(pdk_root, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()

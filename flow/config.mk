@@ -23,7 +23,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ------------------------------------------------------------ floorplan ---
 
-# Sized by hand so that the met4 and met5 straps (27 um pitch) cross the
+# Sized so that the met4 and met5 straps (27 um pitch) cross the
 # core at least twice each.
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 10 10 70 70
