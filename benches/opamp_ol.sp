@@ -1,9 +1,10 @@
-opamp_ol: open-loop gain of the op-amp alone into the integrator's load
+opamp_ol: open-loop gain of the op-amp alone into a 10 kOhm, 10 pF characterisation load
 * ============================================================================
 * opamp_ol.sp                   Open-loop gain of the op-amp alone
 * ============================================================================
-* Each output carries the integrating capacitor and the next bank, both
-* returned to AC ground. A 1 GOhm, 1 F path closes the loop at DC only, so
+* Each output carries an ideal 10 kOhm and 10 pF to AC ground, a fixed
+* characterisation load. benches/opamp_banks.sp loads it with the filter's
+* own banks and MIM. A 1 GOhm, 1 F path closes the loop at DC only, so
 * the bias settles and the AC sweep sees the open loop from 1 Hz up.
 
 xdut inp inn outp outn outp outn vcm ib vdd 0 opamp
@@ -12,7 +13,7 @@ vdd  vdd 0 {vdd}
 vcm  vcm 0 {vdd/2}
 iib  vdd ib 20u
 
-* integrating capacitor and loop bank, per side
+* characterisation load, per side
 cip  outp 0 10p
 cin  outn 0 10p
 rbp  outp vcm 10k
