@@ -15,7 +15,7 @@ CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f 
 DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding yield plots clean
+.PHONY: all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding thd yield plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -115,6 +115,11 @@ drift: cosim layout
 holding: cosim layout
 	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
 	  --out build/holding 2>&1 | tee build/holding.log
+
+# THD at 1.0, 1.5 and 2.0 Vppd at ss_cold, at the code that the search finds.
+thd: cosim layout
+	set -o pipefail; signoff sim sweeps/thd.toml thd --corner ss_cold \
+	  --out build/thd 2>&1 | tee build/thd.log
 
 # Model trim over 1000 draws of process and mismatch. The logic bench at tt
 # leaves the block parameters and its compiled bench in its run folder, and

@@ -366,8 +366,8 @@ wrdata {name} h
     return corner(data.scale, ratio_values).f3db_hz / 1e6
 
 
-def thd_at(code: int) -> float:
-    """THD at 100 kHz, 1 Vppd at the output, normal mode, ADC switch closed."""
+def thd_at(code: int, vppd: float = THD_VPPD) -> float:
+    """THD at 100 kHz and vppd at the output, normal mode, ADC switch closed."""
     gain_text = f"""trim gain: passband gain at code {code:03b}
 {bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=ac_source())}
 .control
@@ -379,7 +379,7 @@ print g
 .end
 """
     gain = measured(run("gain", gain_text), "g")
-    amplitude = THD_VPPD / 2 / gain / 2
+    amplitude = vppd / 2 / gain / 2
     period_ns = 1e9 / THD_F0_HZ
     settle_ns = period_ns / 2
     stop_ns = settle_ns + 2 * period_ns
