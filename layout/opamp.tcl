@@ -14,8 +14,8 @@ set MOS {
         xinn      120    3      12
         xloadp    192    2      16
         xloadn    192    2      16
-        xdrvp     200    0.7    20
-        xdrvn     200    0.7    20
+        xdrvp     143    0.5    20
+        xdrvn     143    0.5    20
         xerrs     32     1.2    4
         xerrr     32     1.2    4
         xetails   60     2      5

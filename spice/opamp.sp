@@ -25,8 +25,8 @@ xloadn   midn   cgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=192  l=2    nf=
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-xdrvp    outp   midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=200  l=0.7  nf=20  ad=29.0  as=31.9  pd=205.8 ps=226.3  ; 4 mS, Vsg leaves the loads saturated
-xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=200  l=0.7  nf=20  ad=29.0  as=31.9  pd=205.8 ps=226.3  ; 4 mS, Vsg leaves the loads saturated
+xdrvp    outp   midp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=143  l=0.5  nf=20  ad=20.74 as=22.81 pd=148.8 ps=163.7  ; 4 mS, short for a small Miller-node load
+xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=143  l=0.5  nf=20  ad=20.74 as=22.81 pd=148.8 ps=163.7  ; 4 mS, short for a small Miller-node load
 
 * ----------------------------------------------------------------------------
 * Miller compensation
