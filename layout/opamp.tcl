@@ -35,8 +35,8 @@ set RES {
         xdeg      1.41   130
 }
 set MIM {
-        xccp      37.4   37.4
-        xccn      37.4   37.4
+        xccp      36     36
+        xccn      36     36
         xcsensep  15.7   15.7
         xcsensen  15.7   15.7
         xcdeg     25     25
