@@ -12,8 +12,11 @@ search logic and the firmware interface followed and added S1 and S2. The
 first transistor-level cut (run S1) was then measured at seven crossing
 corners and its loop gains, distortion and offset were analysed further,
 which added R10 to R15. A reading of the revised plan added R16 and R17.
-Each finding that held is listed below with its fix and the bench that
-covers it.
+A reading of the drawn op-amp, the model, the logic and the flow, with
+short runs where a number was needed, added R18 to R24 and R29, and a
+reading of the plan that followed (binary banks, an ADC-sized sampler,
+drawn banks and a third-order version) added R25 to R28. Each finding that
+held is listed below with its fix and the bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +42,9 @@ covers it.
        measurement, so every step is a new rising edge, and a new edge at
        000 or 111 sets out_of_range.
      - Logic smoke bench, row logic_smoke (held strobe counts once,
-       out_of_range at both ends). The holding-tester run at ff_cold outside
-       CI was not made.
+       out_of_range at both ends). Run H1 (``make holding``, ff_cold, a
+       tester that holds its strobe): the code moves once, to 101, and
+       stays there.
    * - R3
      - At power-up the first-stage loads pull their outputs to VDD and the
        outputs sit at 0 V. Both input pairs starve at ss_cold and the filter
@@ -63,8 +67,9 @@ covers it.
        window, and a 1% gap between the test-mode and normal-mode corners
        fails trim_f3db.
      - high
-     - Code-100 corner centred at 1.625 MHz. The test-mode and normal-mode
-       corners differ by at most 0.1%.
+     - Code-100 corner centred at 1.625 MHz, superseded by R15, which
+       centres it at 1.600 MHz. The test-mode and normal-mode corners differ
+       by at most 0.1%.
      - trim bench prints both corners and mode_diff_pct, held by the
        project's row trim_mode_diff.
    * - R6
@@ -80,12 +85,13 @@ covers it.
        offset exceeds 20 mV in 12% of seed sets.
      - medium
      - Input offset σ ≤ 1.0 mV by input pair and load area.
-     - offset bench, 30 seeds at four corners. The 300-seed run outside CI
-       was not made.
+     - offset bench, 30 seeds at four corners. Run M1 (``make offset300``,
+       300 seeds at tt and ss_cold) on the string-bank circuit.
    * - R8
      - One 2 kΩ unit cannot give the damping ratio, and Q moves by 6%.
      - medium
-     - A 4.0 kΩ loop unit and a 2.83 kΩ damping unit of the same width.
+     - Two units of w = 1.41 µm, 4.06 kΩ for the loop banks and 2.87 kΩ for
+       the damping banks at tt (lengths 16.33 µm and 11.2 µm).
      - bank bench, held by the project's rows bank_ratio_low and
        bank_ratio_high (0.7071 ±0.5%), and the ac bench's peaking rows.
    * - R9
@@ -152,8 +158,8 @@ covers it.
        the virtual ground, so it carries only I Ron at every code. This
        replaces the binary bank with one bypass gate per bit that the
        specification describes, because no order of binary parts keeps
-       every closed gate at the virtual ground. The change has had no
-       review by a reader without a part in it.
+       every closed gate at the virtual ground. Superseded by R19 and R27,
+       which restore the binary bank.
      - thd row (trim bench) at every corner. THD at 1.0, 1.5 and 2.0 Vppd
        at ss_cold before and after is recorded in the datasheet (runs T0
        and T1).
@@ -166,7 +172,7 @@ covers it.
        nulling resistor was cut from 1 kΩ to 600 Ω. The second stage was
        raised from 350 µA to 450 µA and the Miller capacitor set to 2.4 pF,
        which holds the phase margin, the peaking at the hot crossings and
-       the test-mode corner together.
+       the test-mode corner together. R25 changed the compensation again.
        The extractor reads the first op-amp's differential loop, which
        starts at -180°, by its crossings of the negative real axis.
      - Own rows gm_oa1_dm_000 to gm_oa2_cm_111 (stb bench, at least 10 dB)
@@ -202,6 +208,118 @@ covers it.
      - signoff/crossings.toml lists the op-amp with the same layout key as
        signoff/vantune.toml.
      - signoff/crossings.toml in CI.
+   * - R18
+     - The bench's ADC switch measured 42.5 kΩ at ss_cold at mid-rail, so
+       "switch closed" hid the 2 pF load at slow corners. With a sampler of
+       about 440 Ω the second op-amp's differential margin at code 111 read
+       53.7° at ff_cold.
+     - high
+     - The fixture's sampler is an lvt transmission gate of 340 Ω at ss,
+       1.62 V, -40 °C (at most 500 Ω, 2 pF to 10 bits within 10 ns). The
+       stb bench also takes 2 pF straight on the outputs as a bound. The
+       margin is restored under R25.
+     - stb, ac and trim at four corners (signoff/vantune.toml) and the kept
+       crossings (signoff/crossings.toml), worst of sampler closed, open,
+       2 pF straight (stb) and test mode. Runs V4 and X2.
+   * - R19
+     - The tapped-string bank departed from the specification's binary
+       bypass bank without a review, and at four bits it would need 16
+       gates and 32 select lines per bank.
+     - medium
+     - Binary bank as specified: a fixed part of 1.5 units and parts of 1,
+       1/2 and 1/4 unit, each bypassed by a transmission gate, LSB part at
+       the virtual ground. The switch driver gives each bit its gate pair
+       from kit inverters.
+     - bank bench (rows bank_ratio_low and bank_ratio_high), ac bench
+       (reach_111, reach_000), thd row, and ``make thd`` (run T2).
+   * - R20
+     - ol_gain loaded the op-amp with an ideal 10 kΩ and 10 pF while its
+       text spoke of the integrator's load.
+     - medium
+     - ol_gain is a characterisation load. A second row holds the gain into
+       the real banks that the first op-amp drives at code 000 to 50 dB.
+       The op-amp's current is unchanged.
+     - signoff/opamp.toml, rows ol_gain and banks_gain (opamp_banks bench,
+       banks at 000, 100 and 111).
+   * - R21
+     - The model dropped each bank's transfer delay, which grows with the
+       code, and read up to 1.56% low at code 111.
+     - medium
+     - The delay per code is taken from each bank's own AC simulation and
+       enters the bank currents of the model.
+     - model bench at four corners and eight codes (row model_f3db), run
+       M3.
+   * - R22
+     - The op-amp's dummies had gate, drain and source on midp, midn or
+       cgate, which hung gate capacitance on the Miller nodes.
+     - low
+     - Every dummy gate goes to its row's rail. The ABBA order leaves a
+       drain at each row end, so each dummy is an off device between that
+       drain and the rail, and the schematic lists the ten dummies for LVS.
+     - LVS of signoff/opamp.toml, and every bench on the new extraction.
+   * - R23
+     - A clean-clone CI run took 44 minutes. The trim bench re-simulated the
+       whole circuit from reset for every strobe, so its cost grew with the
+       square of the strobe count.
+     - medium
+     - One-pass trim bench: AC at the code the logic must hold, then one
+       transient through every strobe, test-mode exit, a second reset and
+       the reload, with the code pins checked after each strobe.
+     - ``.ci/run`` time recorded in the datasheet (run V4). tests/
+       test_trim_sequence.py checks the expected-code rule and the event
+       sequence.
+   * - R24
+     - The corner meter reported any corner below 454.5 kHz as 454.5 kHz,
+       and took the peak only at its scan points.
+     - low
+     - The scan starts low enough for the first point, and the peak is
+       found between scan points.
+     - Corner-meter tests with a 300 kHz corner and a peaked response.
+   * - R25
+     - Phase margin by current does not fit: 55° for the second op-amp by
+       output-stage current alone costs about 0.1 mA, and 58° about
+       0.34 mA, against 2.6 mA.
+     - high
+     - The margin comes from the compensation network at the same current.
+       A larger Miller capacitor alone raised the test-mode corner past
+       0.1%, and a larger nulling resistor cut the gain margin under 10 dB,
+       so the second stage was shortened to 0.5 µm at the same W/L, which
+       lowers the Miller-node load, and the Miller capacitor set to 2.6 pF
+       with 600 Ω.
+     - stb, ac and supply at four corners and the kept crossings (runs V4
+       and X2), and ``make crossings`` at 1.62 V and 1.98 V (run X2).
+   * - R26
+     - The third-order biquad at Q = 1 would peak about 0.56 dB at code
+       0000 at ss, 1.62 V, 125 °C with low R and C.
+     - high
+     - A damping bank setting the design Q near 0.92, or phase lead in the
+       loop.
+     - Not built yet. The third-order version is later work.
+   * - R27
+     - Three-times bit-1 and bit-2 gates would put about 10.5 pF on a first
+       op-amp summing node at code 000, more than the tapped string.
+     - medium
+     - The summing node holds at most 5.6 pF at code 000. Within that
+       budget the gates that carry swing are balanced for a flat Ron at
+       ss_cold, and only the bit-2 gate gets extra fingers.
+     - Own row summing_node_000 (bank bench) at four corners, thd row, and
+       THD at 1.0, 1.5 and 2.0 Vppd at ss_cold (``make thd``, run T2).
+   * - R28
+     - The third-order supply of 3.9 mA was written as if it kept the
+       specification's limits, which would revise the 2.6 mA row.
+     - medium
+     - The 2.6 mA row belongs to the second-order filter. The third order
+       is a separate product with a row of its own.
+     - Not built yet. The third-order version is later work.
+   * - R29
+     - Every crossing had been run at 1.62 V. At ff, 1.98 V, 125 °C with low
+       R and C the second op-amp's differential margin at code 111 read
+       54.25° with the weak sampler.
+     - high
+     - The compensation of R25. The crossings run at 1.98 V too, and this
+       one is a corner of signoff/crossings.toml.
+     - stb, ac, cm, startup and trim at ff_hot_rclow_1v98 in
+       signoff/crossings.toml (CI), and ``make crossings`` (run X2).
 
 2 Notes without a fault
 =======================

@@ -28,15 +28,15 @@ set MOS {
         xpulln    4      0.5    1
 }
 set RES {
-        xzp       2.85   4.0
-        xzn       2.85   4.0
+        xzp       2.85   3.5
+        xzn       2.85   3.5
         xsensep   1.41   129
         xsensen   1.41   129
         xdeg      1.41   130
 }
 set MIM {
-        xccp      36     36
-        xccn      36     36
+        xccp      36.5   36.5
+        xccn      36.5   36.5
         xcsensep  15.7   15.7
         xcsensen  15.7   15.7
         xcdeg     25     25

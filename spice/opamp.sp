@@ -33,10 +33,10 @@ xdrvn    outn   midn   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=143  l=0.5  nf=
 * ----------------------------------------------------------------------------
 * Above the zero the loop gain flattens at about gm1 * Rz, so Rz sets the
 * gain margin near 300 MHz and Cc the phase margin.
-xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
-xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=4.0                                         ; 600 Ohm, holds the gain above crossover down
-xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=36   l=36                                          ; 2.6 pF, phase margin into the ADC load
-xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=36   l=36                                          ; 2.6 pF, phase margin into the ADC load
+xzp      midp   zp     vss         sky130_fd_pr__res_high_po  w=2.85 l=3.5                                         ; 540 Ohm, holds the gain above crossover down
+xzn      midn   zn     vss         sky130_fd_pr__res_high_po  w=2.85 l=3.5                                         ; 540 Ohm, holds the gain above crossover down
+xccp     zp     outp               sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5                                        ; 2.7 pF, phase margin into the ADC load
+xccn     zn     outn               sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5                                        ; 2.7 pF, phase margin into the ADC load
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
