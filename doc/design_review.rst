@@ -284,8 +284,9 @@ held is listed below with its fix and the bench that covers it.
        A larger Miller capacitor alone raised the test-mode corner past
        0.1%, and a larger nulling resistor cut the gain margin under 10 dB,
        so the second stage was shortened to 0.5 µm at the same W/L, which
-       lowers the Miller-node load, and the Miller capacitor set to 2.6 pF
-       with 600 Ω.
+       lowers the Miller-node load. The Miller capacitor is 2.7 pF and the
+       nulling resistor 540 Ω, which also holds the gain margin at the
+       1.98 V crossings.
      - stb, ac and supply at four corners and the kept crossings (runs V4
        and X2), and ``make crossings`` at 1.62 V and 1.98 V (run X2).
    * - R26

@@ -127,7 +127,7 @@ module trim_search_bench;
 
     // A search that lands, or that ends out of range at the end that no code
     // can leave. The corner falls with the code at every draw, because every
-    // step of the string adds resistance, so the end code's corner outside
+    // count adds resistance, so the end code's corner outside
     // the window shows that no code reaches it.
     task automatic search_and_check(input string name, output bit landed, output real f3db_hz);
         int  strobes;
@@ -199,13 +199,13 @@ module trim_search_bench;
 
     // bank units and integrating capacitors as drawn
     localparam real UNIT_W           = 1.41;
-    localparam real LOOP_UNIT_L      = 16.6;
-    localparam real DAMPING_UNIT_L   = 11.385;
+    localparam real LOOP_UNIT_L      = 16.33;
+    localparam real DAMPING_UNIT_L   = 11.2;
     localparam real MIM_SIDE         = 70.77;
 
-    // eight bank instances (rin, rfb, rq, rint, each p and n) of 31 units
+    // eight bank instances (rin, rfb, rq, rint, each p and n) of 10 units
     localparam int  BANKS            = 8;
-    localparam int  UNITS            = 31;
+    localparam int  UNITS            = 10;
 
     int  seed = SEED;
     real unit_ohm [0:BANKS*UNITS-1];
@@ -224,19 +224,22 @@ module trim_search_bench;
         return 345.8312 / (UNIT_W - 0.001 + 0.1558);
     endfunction
 
-    // Fixed part of one unit and two in parallel, then seven steps of four
-    // in parallel; the code selects the tap after its step.
-    function automatic real string_ohm(input int bank, input int code_value, input bit nominal);
+    // Fixed part of one unit and two in parallel, then the bit-2 part of one
+    // unit, the bit-1 part of two in parallel and the bit-0 part of four in
+    // parallel; a part counts when its code bit is 1.
+    function automatic real bank_ohm(input int bank, input int code_value, input bit nominal);
         real units [0:UNITS-1];
-        real length, total, step;
+        real length, total, part;
         length = bank >= 4 && bank < 6 ? DAMPING_UNIT_L : LOOP_UNIT_L;
         for (int u = 0; u < UNITS; u++)
             units[u] = nominal ? body_ohm(length) + head_ohm() : unit_ohm[bank * UNITS + u];
         total = units[0] + 1.0 / (1.0 / units[1] + 1.0 / units[2]);
-        for (int s = 1; s <= code_value; s++) begin
-            step = 0.0;
-            for (int u = 0; u < 4; u++) step += 1.0 / units[3 + 4 * (s - 1) + u];
-            total += 1.0 / step;
+        if (code_value[2]) total += units[3];
+        if (code_value[1]) total += 1.0 / (1.0 / units[4] + 1.0 / units[5]);
+        if (code_value[0]) begin
+            part = 0.0;
+            for (int u = 6; u < 10; u++) part += 1.0 / units[u];
+            total += 1.0 / part;
         end
         return total;
     endfunction
@@ -271,7 +274,7 @@ module trim_search_bench;
 
         for (int bank = 0; bank < BANKS; bank++)
             for (int c = 0; c < 8; c++)
-                bank_ratio[bank][c] = string_ohm(bank, c, 1'b0) / string_ohm(bank, c, 1'b1);
+                bank_ratio[bank][c] = bank_ohm(bank, c, 1'b0) / bank_ohm(bank, c, 1'b1);
         nominal  = mim_farad(1.0, MIM_EDGE, 0.0);
         c1_ratio = (cap[0] + cap[1]) / (2.0 * nominal);
         c2_ratio = (cap[2] + cap[3]) / (2.0 * nominal);
