@@ -1,8 +1,8 @@
 * ============================================================================
 * resistor_bank.sp              Loop resistor bank, 10.15 kOhm at code 100
 * ============================================================================
-* Unit: res_high_po w=1.41 l=16.33, 4.06 kOhm at tt, which centres code 100
-* on 1.600 MHz at tt with the op-amps and gates. A fixed part of 1.5 units
+* Unit: res_high_po w=1.41 l=16.29, 4.05 kOhm at tt, which centres code 100
+* on 1.604 MHz at tt with the op-amps and gates. A fixed part of 1.5 units
 * is followed by binary parts of 1, 1/2 and 1/4 unit, LSB part at the virtual
 * ground, so R(code) = R * (0.6 + 0.1 * code). A part is in circuit when its
 * code bit is 1; its gate is closed (bypK high) when the bit is 0.
@@ -14,22 +14,22 @@
 .subckt resistor_bank a vg byp0 byp0n byp1 byp1n byp2 byp2n vdd vss
 
 * fixed part, 1.5 units
-xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xf1  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xf2  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
+xf0  a  f1 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xf1  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xf2  f1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
 
 * bit 2, one unit
-xb2  n2 n1 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
+xb2  n2 n1 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
 
 * bit 1, half a unit
-xb1a n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xb1b n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=16.33
+xb1a n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xb1b n1 n0 vss sky130_fd_pr__res_high_po w=1.41 l=16.29
 
 * bit 0, a quarter unit
-xb0a n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xb0b n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xb0c n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.33
-xb0d n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.33
+xb0a n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xb0b n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xb0c n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.29
+xb0d n0 vg vss sky130_fd_pr__res_high_po w=1.41 l=16.29
 
 * bypass gates
 * At ss, 1.62 V, -40 C the lvt NMOS carries most of the current at VDD/2

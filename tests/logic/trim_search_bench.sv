@@ -199,8 +199,8 @@ module trim_search_bench;
 
     // bank units and integrating capacitors as drawn
     localparam real UNIT_W           = 1.41;
-    localparam real LOOP_UNIT_L      = 16.33;
-    localparam real DAMPING_UNIT_L   = 11.2;
+    localparam real LOOP_UNIT_L      = 16.29;
+    localparam real DAMPING_UNIT_L   = 11.17;
     localparam real MIM_SIDE         = 70.77;
 
     // eight bank instances (rin, rfb, rq, rint, each p and n) of 10 units
