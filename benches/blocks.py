@@ -19,8 +19,9 @@ CODES = range(8)
 F_FIT_HZ = 1.6e6
 F_HD3_HZ = 100e3
 HD3_VPPD = 1.0
+MAX_LAG_RAD = 0.1
 MIM = "sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77"
-SELECT = " ".join(f"sel{tap} sel{tap}n" for tap in range(8))
+GATES = " ".join(f"byp{bit} byp{bit}n" for bit in range(3))
 
 
 class BlockError(RuntimeError):
@@ -115,35 +116,58 @@ def wire_loads() -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------------
-# Banks: R(code) at DC, shunt capacitance at the virtual-ground end
+# Banks: R(code) at DC, load and transfer delay at the virtual-ground end
 # ----------------------------------------------------------------------------
 
 def banks(sim: Simulator) -> dict[str, list[float]]:
-    body = f"""xdrv  c0 c1 c2 {SELECT} vdd 0 switch_driver
-xloop la vgl {SELECT} vdd 0 resistor_bank
-xdamp da vgd {SELECT} vdd 0 damping_bank
-vdd   vdd 0 {sim.vdd}
-vvgl  vgl 0 dc {sim.vdd / 2} ac 1
-vvgd  vgd 0 dc {sim.vdd / 2} ac 1
-vla   la  0 {sim.vdd / 2 + 0.01}
-vda   da  0 {sim.vdd / 2 + 0.01}
+    half = sim.vdd / 2
+    body = f"""xdrv  c0 c1 c2 {GATES} vdd 0 switch_driver
+xloop la  vgl  {GATES} vdd 0 resistor_bank
+xdamp da  vgd  {GATES} vdd 0 damping_bank
+xloopt lat vglt {GATES} vdd 0 resistor_bank
+xdampt dat vgdt {GATES} vdd 0 damping_bank
+vdd   vdd  0 {sim.vdd}
+vvgl  vgl  0 dc {half} ac 1
+vvgd  vgd  0 dc {half} ac 1
+vla   la   0 dc {half + 0.01}
+vda   da   0 dc {half + 0.01}
+vvglt vglt 0 dc {half}
+vvgdt vgdt 0 dc {half}
+vlat  lat  0 dc {half + 0.01} ac 1
+vdat  dat  0 dc {half + 0.01} ac 1
 {code_sources(0, sim.vdd)}"""
-    # The shunt at the virtual-ground end is Y22 + Y21 of the bank, read
-    # with the far end held at AC ground.
+    # Each bank is read twice with its other end at AC ground: driven at the
+    # virtual-ground end for Y22, whose imaginary part is the load there, and
+    # driven at the far end for -Y21 = g (1 - j w tau), the current it
+    # delivers into the virtual ground. The gate capacitance on the inner
+    # nodes sits behind the parts in circuit, so tau changes with the code.
     control = "op\n" + code_loop(f"""  op
   let rl = 0.01 / (-i(vla))
   let rd = 0.01 / (-i(vda))
   echo "r_loop_$code = $&rl"
   echo "r_damp_$code = $&rd"
   ac lin 1 {F_FIT_HZ} {F_FIT_HZ}
-  let cl = imag(-i(vvgl) - i(vla)) / (2 * pi * {F_FIT_HZ})
-  let cd = imag(-i(vvgd) - i(vda)) / (2 * pi * {F_FIT_HZ})
+  let cl = imag(-i(vvgl)) / (2 * pi * {F_FIT_HZ})
+  let cd = imag(-i(vvgd)) / (2 * pi * {F_FIT_HZ})
+  let tl = -ph(i(vvglt)) / (2 * pi * {F_FIT_HZ})
+  let td = -ph(i(vvgdt)) / (2 * pi * {F_FIT_HZ})
   echo "c_loop_$code = $&cl"
   echo "c_damp_$code = $&cd"
+  echo "tau_loop_$code = $&tl"
+  echo "tau_damp_$code = $&td"
   destroy all""")
     log = sim.run("banks", body, control)
-    return {key: [printed(log, f"{key}_{code}") for code in CODES]
-            for key in ("r_loop", "r_damp", "c_loop", "c_damp")}
+    figures = {key: [printed(log, f"{key}_{code}") for code in CODES]
+               for key in ("r_loop", "r_damp", "c_loop", "c_damp", "tau_loop", "tau_damp")}
+
+    # The model takes the delay as the first-order term of the phase, which
+    # holds only while the lag is small.
+    for key in ("tau_loop", "tau_damp"):
+        for code, tau in enumerate(figures[key]):
+            if not 0.0 <= 2 * math.pi * F_FIT_HZ * tau < MAX_LAG_RAD:
+                raise BlockError(f"{key} at code {code:03b} is {tau:g} s, outside 0 to "
+                                 f"{MAX_LAG_RAD} rad at {F_FIT_HZ:g} Hz")
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -170,12 +194,12 @@ def opamp_load(stage: int, loads: dict[str, float]) -> str:
 xcn hold outn {MIM}
 cwp outp 0 {wire}
 cwn outn 0 {wire}
-xbp outp hold {SELECT} vdd 0 resistor_bank
-xbn outn hold {SELECT} vdd 0 resistor_bank
+xbp outp hold {GATES} vdd 0 resistor_bank
+xbn outn hold {GATES} vdd 0 resistor_bank
 """
     if stage == 1:
-        text += f"""xqp outp hold {SELECT} vdd 0 damping_bank
-xqn outn hold {SELECT} vdd 0 damping_bank
+        text += f"""xqp outp hold {GATES} vdd 0 damping_bank
+xqn outn hold {GATES} vdd 0 damping_bank
 """
     else:
         text += """xmux hold hold outp outn 0 atb0 atb1 atb2 atb3 vdd 0 test_mux
@@ -189,7 +213,7 @@ def opamp_rig(sim: Simulator, stage: int, loads: dict[str, float]) -> str:
     return f""".include {ROOT}/benches/fixture.sp
 xdut inp inn outp outn outp outn vcm ib1 vdd 0 opamp
 xbias ibias ib1 ib2 vcm vdd 0 bias_tree
-xdrv  c0 c1 c2 {SELECT} vdd 0 switch_driver
+xdrv  c0 c1 c2 {GATES} vdd 0 switch_driver
 iref  vdd ibias 20u
 vdd   vdd  0 {sim.vdd}
 vhold hold 0 {sim.vdd / 2}
@@ -258,10 +282,10 @@ def distortion(sim: Simulator, stage: int, loads: dict[str, float], amp: Opamp) 
     amplitude = HD3_VPPD / 4
     period_ns = 1e9 / F_HD3_HZ
     body = opamp_rig(sim, stage, loads) + f"""
-xrip sp  inn {SELECT} vdd 0 resistor_bank
-xrin sn  inp {SELECT} vdd 0 resistor_bank
-xrfp outp inn {SELECT} vdd 0 resistor_bank
-xrfn outn inp {SELECT} vdd 0 resistor_bank
+xrip sp  inn {GATES} vdd 0 resistor_bank
+xrin sn  inp {GATES} vdd 0 resistor_bank
+xrfp outp inn {GATES} vdd 0 resistor_bank
+xrfn outn inp {GATES} vdd 0 resistor_bank
 vsp  sp 0 sin({sim.vdd / 2} {amplitude} {F_HD3_HZ})
 vsn  sn 0 sin({sim.vdd / 2} {-amplitude} {F_HD3_HZ})
 .options reltol=1e-5 vntol=1e-7
@@ -304,9 +328,18 @@ def block_parameters(run_dir: Path) -> dict[str, list[float]]:
              for code in CODES]
     c_vg2 = [loads["vg2n"] + amps[2].c_in + bank["c_loop"][code] for code in CODES]
     parameters = {
-        "r_in": bank["r_loop"], "r_fb": bank["r_loop"], "r_int": bank["r_loop"],
-        "r_q": bank["r_damp"], "c_vg1": c_vg1, "c_vg2": c_vg2,
-        "c1": [c_mim], "c2": [c_mim],
+        "r_in":    bank["r_loop"],
+        "r_fb":    bank["r_loop"],
+        "r_int":   bank["r_loop"],
+        "r_q":     bank["r_damp"],
+        "tau_in":  bank["tau_loop"],
+        "tau_fb":  bank["tau_loop"],
+        "tau_int": bank["tau_loop"],
+        "tau_q":   bank["tau_damp"],
+        "c_vg1":   c_vg1,
+        "c_vg2":   c_vg2,
+        "c1":      [c_mim],
+        "c2":      [c_mim],
     }
     for key in ("a0", "gbw_hz", "p2_hz", "vos", "k3"):
         parameters[key] = [None] + [getattr(amps[stage], key) for stage in (1, 2)]
