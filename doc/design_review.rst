@@ -60,7 +60,7 @@ held is listed below with its fix and the bench that covers it.
      - high
      - None within res_high_po, which the specification names. The drift is
        to be measured and published.
-     - ``make drift``, run DR1: -5.3% to -5.4% at 125 °C and +2.4% to +2.5%
+     - ``make drift``, run DR2: -5.3% to -5.7% at 125 °C and +2.2% to +2.6%
        at -40 °C, published in the README.
    * - R5
      - With the code-100 corner at 1.60 MHz, ss_cold lands 0.3% inside the
@@ -78,7 +78,7 @@ held is listed below with its fix and the bench that covers it.
      - high
      - The model also takes each integrating capacitor, the second pole and
        each code's bank capacitance.
-     - model bench, row model_f3db at four corners (run M2: 1.56% worst),
+     - model bench, row model_f3db at four corners (run V4: 0.48% worst),
        with virtual-ground capacitance per code from the bank simulations.
    * - R7
      - At 1.4 mV input offset per op-amp, a 30-seed estimate of the output
@@ -184,10 +184,13 @@ held is listed below with its fix and the bench that covers it.
      - Code 100 is centred at 1.600 MHz at tt (a bank unit 2.5% longer and
        integrating capacitors 0.9% larger), because code 111 at ss, -40 °C
        with low R and C read 1.724 MHz once the string banks had added
-       their tap capacitance.
+       their tap capacitance. With the binary banks it is centred at
+       1.604 MHz, so that code 011 at sf, -40 °C with high R and C lands
+       inside the window in normal mode too.
      - Own rows reach_111 (at most 1.707 MHz) and reach_000 (at least
        1.483 MHz), ac bench, every corner. make crossings records both at
-       all eight crossings.
+       all seventeen crossings (run X3), and sf_cold_rchigh is a kept
+       crossing with the trim bench.
    * - R16
      - More CMFB gain cannot mend R11. The Miller capacitors integrate any
        fixed current mismatch between the first-stage loads and their
@@ -220,7 +223,7 @@ held is listed below with its fix and the bench that covers it.
        margin is restored under R25.
      - stb, ac and trim at four corners (signoff/vantune.toml) and the kept
        crossings (signoff/crossings.toml), worst of sampler closed, open,
-       2 pF straight (stb) and test mode. Runs V4 and X2.
+       2 pF straight (stb) and test mode. Runs V4 and X3.
    * - R19
      - The tapped-string bank departed from the specification's binary
        bypass bank without a review, and at four bits it would need 16
@@ -248,7 +251,7 @@ held is listed below with its fix and the bench that covers it.
      - The delay per code is taken from each bank's own AC simulation and
        enters the bank currents of the model.
      - model bench at four corners and eight codes (row model_f3db), run
-       M3.
+       V4: 0.48% worst, at code 000 at ss_cold.
    * - R22
      - The op-amp's dummies had gate, drain and source on midp, midn or
        cgate, which hung gate capacitance on the Miller nodes.
@@ -265,16 +268,18 @@ held is listed below with its fix and the bench that covers it.
      - One-pass trim bench: AC at the code the logic must hold, then one
        transient through every strobe, test-mode exit, a second reset and
        the reload, with the code pins checked after each strobe.
-     - ``.ci/run`` time recorded in the datasheet (run V4). tests/
-       test_trim_sequence.py checks the expected-code rule and the event
-       sequence.
+     - ``.ci/run`` time recorded in the datasheet (run V4: ``make test``
+       1112 s). tests/test_trim_sequence.py checks the expected-code rule
+       and the event sequence.
    * - R24
      - The corner meter reported any corner below 454.5 kHz as 454.5 kHz,
        and took the peak only at its scan points.
      - low
      - The scan starts low enough for the first point, and the peak is
        found between scan points.
-     - Corner-meter tests with a 300 kHz corner and a peaked response.
+     - tests/test_corner_meter.py: a first-order response with a 300 kHz
+       corner, a second-order one with Q = 2 and a record that never
+       decays.
    * - R25
      - Phase margin by current does not fit: 55° for the second op-amp by
        output-stage current alone costs about 0.1 mA, and 58° about
@@ -287,8 +292,8 @@ held is listed below with its fix and the bench that covers it.
        lowers the Miller-node load. The Miller capacitor is 2.7 pF and the
        nulling resistor 540 Ω, which also holds the gain margin at the
        1.98 V crossings.
-     - stb, ac and supply at four corners and the kept crossings (runs V4
-       and X2), and ``make crossings`` at 1.62 V and 1.98 V (run X2).
+     - stb, ac and supply at four corners and the kept crossings (run V4),
+       and ``make crossings`` at 1.62 V and 1.98 V (run X3).
    * - R26
      - The third-order biquad at Q = 1 would peak about 0.56 dB at code
        0000 at ss, 1.62 V, 125 °C with low R and C.
@@ -320,7 +325,7 @@ held is listed below with its fix and the bench that covers it.
      - The compensation of R25. The crossings run at 1.98 V too, and this
        one is a corner of signoff/crossings.toml.
      - stb, ac, cm, startup and trim at ff_hot_rclow_1v98 in
-       signoff/crossings.toml (CI), and ``make crossings`` (run X2).
+       signoff/crossings.toml (CI), and ``make crossings`` (run X3).
 
 2 Notes without a fault
 =======================
