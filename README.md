@@ -125,11 +125,14 @@ not repeated and say so.
 | X3 | `make crossings`, 17 crossings | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | T2 | `make thd`, ss_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | H2 | `make holding`, ff_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
-| M1 | `make offset300`, tt and ss_cold | a2f3796 | string banks, first ADC switch | 2026-12-24 |
+| M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
 | DR2 | `make drift` | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | Y1 | `make yield`, 1000 draws at tt | 88b9a4a | model on string-bank parameters | 2026-12-24 |
 
-In run V4 `make test` took 1112 s on 8 cores. The longest bench is the logic bench (357 s, one run at tt), and of the benches that run at every corner the stability bench (77 to 107 s a corner) and the one-pass trim bench (47 to 61 s a corner). The whole `.ci/run` took 18.6 minutes.
+In run V4 `make test` took 1112 s on 8 cores, and the whole `.ci/run`
+18.6 minutes. The longest bench is the logic bench (357 s, one run at tt).
+Of the benches that run at every corner, the stability bench takes 77 to
+107 s a corner and the one-pass trim bench 47 to 61 s a corner.
 
 ### 4.2 Specification rows
 
@@ -249,7 +252,9 @@ the PDK's R and C process spread and mismatch of the binary banks. Its
 sequences are a reset in a search, leaving and re-entering test mode, a
 held strobe, both strobes together, strobes at the two-clock minimum,
 out_of_range at both ends with parameters outside the reach, and code_load
-outside test mode at minimum timing. Run V4 gave 0 failures in 670 checks, a model trim yield of 100% over the 200 draws, and no unknown output in 2307 reset checks. Run Y1 (`make
+outside test mode at minimum timing, and code_load ignored in test mode.
+Run V4 gave 0 failures in 670 checks, a model trim yield of 100% over the
+200 draws, and no unknown output in 2307 reset checks. Run Y1 (`make
 yield`, 1000 draws at tt on the string-bank parameters) gave 100%, and was
 not repeated on the binary banks.
 
@@ -451,9 +456,9 @@ them. The second op-amp's differential margin at code 111 is 57.5° at fs,
 -40 °C with high R and C, and the test-mode corner 0.099% above the
 normal-mode corner at ss, 1.62 V, 125 °C with low R and C. At the slow
 passive corners the search lands on code 011 near the window's lower edge
-(1.4473 MHz at ss_cold, 1.4427 MHz at sf, -40 °C with high
-R and C), and code 111 reaches 1.6946 MHz against the 1.707 MHz of
-reach_111 at ss, -40 °C with low R and C.
+(1.4473 MHz at ss_cold, 1.4427 MHz at sf, -40 °C with high R and C), and
+code 111 reaches 1.6946 MHz against the 1.707 MHz of reach_111 at ss,
+-40 °C with low R and C.
 
 The op-amp's unity-gain frequency at ss_hot is 36.3 MHz into the
 characterisation load and 33.9 MHz into its banks at code 000 (run V4),
@@ -462,8 +467,8 @@ met, and the margin and test-mode rows leave no room to raise it with the
 compensation alone.
 
 The yield figure (doc/figures/yield.png) was made from the string-bank
-parameters (run Y1) and was not regenerated. The search trace at ss_cold and ff_cold, the THD
-spectrum at the worst corner and the loop gain of the first op-amp's
+parameters (run Y1) and was not regenerated. The search trace at ss_cold
+and ff_cold, the THD spectrum at the worst corner and the loop gain of the first op-amp's
 differential loop are not plotted yet. The banks, the damping banks, the
 test bus and the bias tree are not drawn yet, and the third-order version
 with a 4-bit bank is later work.
