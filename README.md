@@ -130,7 +130,11 @@ not repeated and say so.
 | Y1 | `make yield`, 1000 draws at tt | 88b9a4a | model on string-bank parameters | 2026-12-24 |
 
 In run V4 `make test` took 1112 s on 8 cores, and the whole `.ci/run`
-18.6 minutes. The longest bench is the logic bench (357 s, one run at tt).
+18.6 minutes. The same command on a clean clone of 11c9eb2, whose netlists,
+benches and configurations equal d367d19's, took 1345 s in `make test` and
+22.6 minutes in all with the same verdicts, so the run time varies by
+about 20% with the machine's load and the 20-minute aim is met only in
+run V4. The longest bench is the logic bench (357 s, one run at tt).
 Of the benches that run at every corner, the stability bench takes 77 to
 107 s a corner and the one-pass trim bench 47 to 61 s a corner.
 
