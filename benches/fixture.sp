@@ -43,3 +43,13 @@ c1 t1 vss 5p
 c2 t2 vss 5p
 c3 t3 vss 5p
 .ends tester_bus
+
+* ----------------------------------------------------------------------------
+* Another block holding the shared test bus, 100 Ohm per line
+* ----------------------------------------------------------------------------
+.subckt bus_holder atb0 atb1 atb2 atb3 level r=100
+r0 atb0 level {r}
+r1 atb1 level {r}
+r2 atb2 level {r}
+r3 atb3 level {r}
+.ends bus_holder

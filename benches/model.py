@@ -11,16 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from blocks import CODES, BlockError, Simulator, code_loop, code_sources, write_block_parameters  # noqa: E402
 from vantune.response import corner  # noqa: E402
+from vantune.tester import MAX_STROBES, strobe_for  # noqa: E402
 from vantune.wrdata import read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 RUN = Path(os.environ["SIGNOFF_DIR"])
 SOURCES = [ROOT / "model" / "filter_model.sv", ROOT / "model" / "corner_meter.sv",
            ROOT / "benches" / "model_tb.sv"]
-F_LOW_MHZ = 1.44
-F_HIGH_MHZ = 1.76
 CODE_START = 4
-MAX_STROBES = 9
 
 
 # ----------------------------------------------------------------------------
@@ -84,11 +82,12 @@ def searched_code(corners: list[float]) -> tuple[int, str]:
     """Code where the tester stops, and why: in window, out of range, or strobe limit."""
     code = CODE_START
     for _ in range(MAX_STROBES):
-        if corners[code] > F_HIGH_MHZ:
+        strobe = strobe_for(corners[code] * 1e6)
+        if strobe == "too_high":
             if code == 7:
                 return code, "out of range"
             code += 1
-        elif corners[code] < F_LOW_MHZ:
+        elif strobe == "too_low":
             if code == 0:
                 return code, "out of range"
             code -= 1

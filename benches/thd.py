@@ -20,7 +20,7 @@ def main() -> int:
 
     thd = {}
     for name, vppd in AMPLITUDES:
-        thd[name] = thd_at(code, vppd)
+        thd[name] = thd_at(code, vppd, name=f"thd_{name}")
         print(f"code {code:03b}, {vppd:g} Vppd at {THD_F0_HZ / 1e3:g} kHz: THD {thd[name]:.2f} dB")
 
     print(f"searched code {code:03b}")

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from vantune.response import corner
+from vantune.tester import MAX_STROBES, strobe_for
 from vantune.thd import thd_db
 from vantune.wrdata import read_wrdata
 
@@ -20,9 +21,6 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 TEMP = float(os.environ["SIGNOFF_TEMP"])
 COSIM = ROOT / "build" / "cosim" / "trim_search_cosim.vvp"
 
-F_LOW_HZ = 1.44e6
-F_HIGH_HZ = 1.76e6
-MAX_STROBES = 9
 THD_F0_HZ = 100e3
 THD_VPPD = 1.0
 
@@ -50,8 +48,21 @@ STEP_NS   = 1.0
 # Bench around the filter
 # ----------------------------------------------------------------------------
 
+# Outside test mode another block may hold the shared test bus.
+BUS_STATES = ("float", "low", "high")
+
+
+def bus_lines(bus: str, vdd: float) -> str:
+    if bus not in BUS_STATES:
+        raise ValueError(f"unknown test-bus state {bus!r}")
+    if bus == "float":
+        return ""
+    level = 0 if bus == "low" else vdd
+    return f"xhold atb0 atb1 atb2 atb3 hold bus_holder\nvhold hold 0 {level}"
+
+
 def bench(code_lines: str, test_mode: str, adc_on: bool, source: str,
-          vdd: float = VDD, header: str = HEADER) -> str:
+          vdd: float = VDD, header: str = HEADER, bus: str = "float") -> str:
     """Filter, supply and the bench surroundings."""
     adc_gate = f"{vdd}" if adc_on else "0"
     adc_gate_n = "0" if adc_on else f"{vdd}"
@@ -71,6 +82,7 @@ vadcn adc_gn 0 {adc_gate_n}
 {test_mode}
 {code_lines}
 {source}
+{bus_lines(bus, vdd)}
 """
 
 
@@ -135,12 +147,8 @@ def measured(log: str, name: str) -> float:
 # ----------------------------------------------------------------------------
 
 def next_strobe(f3db_mhz: float) -> str | None:
-    """Strobe for a test-mode corner, or None inside the window."""
-    if f3db_mhz > F_HIGH_HZ / 1e6:
-        return "too_high"
-    if f3db_mhz < F_LOW_HZ / 1e6:
-        return "too_low"
-    return None
+    """Strobe for a test-mode corner, or None inside the tester's guarded window."""
+    return strobe_for(f3db_mhz * 1e6)
 
 
 def step_code(code: int, out_of_range: int, strobe: str, rising: bool) -> tuple[int, int]:
@@ -169,6 +177,26 @@ def search_steps(strobes: list[str], release: bool = True) -> list[tuple[int, in
         steps.append(step_code(*steps[-1], strobe, rising))
         previous = strobe
     return steps
+
+
+def expected_reads(strobes: list[str], reload: int,
+                   release: bool = True) -> list[tuple[int, int, int]]:
+    """Code, out_of_range and done at every pin read of the sequence.
+
+    done is clear while a strobe is high or out_of_range is set. The exit
+    holds the flags, and reset clears them, with code 100 until the reload.
+    """
+    steps = search_steps(strobes, release)
+    reads = [(*steps[0], 1)]
+    for index, (code, out_of_range) in enumerate(steps[1:]):
+        following = strobes[index + 1] if index + 1 < len(strobes) else None
+        held = not release and following in (strobes[index], None)
+        reads.append((code, out_of_range, 0 if held else 1 - out_of_range))
+    code, out_of_range = steps[-1]
+    reads.append((code, out_of_range, 1 - out_of_range))
+    reads.append((CODE_RESET, 0, 0))
+    reads.append((reload, 0, 0))
+    return reads
 
 
 # ----------------------------------------------------------------------------
@@ -258,20 +286,34 @@ def level(value: float, pin: str, step: str) -> int:
 
 
 def check_pins(reads: list[tuple[str, float]], pins: list[dict],
-               expected: list[tuple[int, int]]) -> None:
-    """Fail at the first read whose code or out_of_range differs from the search rules."""
-    if len(pins) < len(expected) or len(reads) < len(expected):
+               expected: list[tuple[int, int, int]]) -> None:
+    """Fail at the first read whose code, out_of_range or done differs from the search rules."""
+    if len(pins) != len(expected) or len(reads) != len(expected):
         raise RuntimeError(f"{len(pins)} pin reads for {len(expected)} expected steps")
-    for (step, _), read, (code, out_of_range) in zip(reads, pins, expected):
-        if (read["code"], read["oor"]) != (code, out_of_range):
+    for (step, _), read, (code, out_of_range, done) in zip(reads, pins, expected):
+        if (read["code"], read["oor"], read["done"]) != (code, out_of_range, done):
             raise RuntimeError(f"{step}: pins read code {read['code']:03b}, out_of_range "
-                               f"{read['oor']}, expected code {code:03b}, out_of_range "
-                               f"{out_of_range}")
+                               f"{read['oor']}, done {read['done']}, expected code {code:03b}, "
+                               f"out_of_range {out_of_range}, done {done}")
+
+
+# ngspice lowercases d_cosim's sim_args, so the image is handed over by a
+# lowercase name in the run folder, whatever the checkout's path.
+COSIM_LINK = "trim_search_cosim.vvp"
+
+
+def link_cosim() -> None:
+    if not COSIM.exists():
+        raise RuntimeError(f"{COSIM} is missing; run make first")
+    link = RUN / COSIM_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM.resolve())
 
 
 def logic_run(name: str, strobes: list[str], reload: int,
               release: bool = True) -> tuple[list[tuple[str, float]], list[dict]]:
     """One transient of the whole circuit with the search logic; pins at every read."""
+    link_cosim()
     events, reads, stop = sequence(strobes, reload, release)
     sources = [f"vclk clk 0 pulse(0 {VDD} {CLOCK_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
                f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)"]
@@ -293,7 +335,7 @@ vtmlink tm test_mode 0
 * search logic
 .model to_digital adc_bridge(in_low={0.3 * VDD} in_high={0.7 * VDD})
 .model to_analog dac_bridge(out_low=0 out_high={VDD} t_rise=0.3n t_fall=0.3n)
-.model search d_cosim(simulation="ivlng" sim_args=["{COSIM}"])
+.model search d_cosim(simulation="ivlng" sim_args=["{COSIM_LINK}"])
 abridge_in [{" ".join(INPUTS)}] [{bridged_in}] to_digital
 alogic [{digital_in}] [{digital_out}] search
 abridge_out [{bridged_out}] [{" ".join(OUTPUTS)}] to_analog
@@ -324,11 +366,10 @@ tran {STEP_NS}n {stop}n
 def verify(strobes: list[str], code: int, release: bool = True) -> dict:
     """Tester sequence on the logic; code pins checked after entry, each strobe, exit and reset."""
     reads, pins = logic_run("logic", strobes, code, release)
-    steps = search_steps(strobes, release)
     for (step, _), read in zip(reads, pins):
         print(f"pins after {step}: code {read['code']:03b}, done {read['done']}, "
               f"out_of_range {read['oor']}")
-    check_pins(reads, pins, steps + [steps[-1], (CODE_RESET, 0)])
+    check_pins(reads, pins, expected_reads(strobes, code, release))
     searched = pins[len(strobes)]
     return {"code": searched["code"], "done": searched["done"], "oor": searched["oor"],
             "reload": pins[-1]["code"]}
@@ -338,18 +379,23 @@ def verify(strobes: list[str], code: int, release: bool = True) -> dict:
 # Corner and distortion at a held code
 # ----------------------------------------------------------------------------
 
-def corner_at(name: str, code: int, mode: str, temp: float = TEMP, vdd: float = VDD) -> float:
+def corner_at(name: str, code: int, mode: str, temp: float = TEMP, vdd: float = VDD,
+              bus: str = "float") -> float:
     """Corner in MHz: 'test' reads atb out against atb in, else the output pins."""
     test = mode == "test"
+    if test and bus != "float":
+        raise ValueError("the tester drives the test bus in test mode")
     ratio = "(v(xsur.t2) - v(xsur.t3)) / (v(xsur.t0) - v(xsur.t1))" if test else \
         "(v(outp) - v(outn)) / (v(inp) - v(inn))"
     header, title = HEADER, f"trim {name}: corner at code {code:03b}, {mode}"
     if (temp, vdd) != (TEMP, VDD):
         header = header_at(name, temp, vdd)
         title += f", {temp:g} C, {vdd:g} V"
+    if bus != "float":
+        title += f", test bus {bus}"
     text = f"""{title}
 {bench(dc_code(code, vdd), f"vtm tm 0 {vdd if test else 0}", adc_on=mode == "closed",
-       source=ac_source(vdd), vdd=vdd, header=header)}
+       source=ac_source(vdd), vdd=vdd, header=header, bus=bus)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -366,10 +412,10 @@ wrdata {name} h
     return corner(data.scale, ratio_values).f3db_hz / 1e6
 
 
-def thd_at(code: int, vppd: float = THD_VPPD) -> float:
+def thd_at(code: int, vppd: float = THD_VPPD, bus: str = "float", name: str = "thd") -> float:
     """THD at 100 kHz and vppd at the output, normal mode, ADC switch closed."""
-    gain_text = f"""trim gain: passband gain at code {code:03b}
-{bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=ac_source())}
+    gain_text = f"""trim gain: passband gain at code {code:03b}, test bus {bus}
+{bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=ac_source(), bus=bus)}
 .control
 set num_threads=1
 ac lin 1 {THD_F0_HZ} {THD_F0_HZ}
@@ -378,15 +424,15 @@ print g
 .endc
 .end
 """
-    gain = measured(run("gain", gain_text), "g")
+    gain = measured(run(f"{name}_gain", gain_text), "g")
     amplitude = vppd / 2 / gain / 2
     period_ns = 1e9 / THD_F0_HZ
     settle_ns = period_ns / 2
     stop_ns = settle_ns + 2 * period_ns
     source = (f"vsp sp 0 sin({VDD / 2} {amplitude} {THD_F0_HZ})\n"
               f"vsn sn 0 sin({VDD / 2} {-amplitude} {THD_F0_HZ})")
-    text = f"""trim thd: distortion at code {code:03b}
-{bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=source)}
+    text = f"""trim {name}: distortion at code {code:03b}, {vppd:g} Vppd, test bus {bus}
+{bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=source, bus=bus)}
 .options reltol=1e-5 vntol=1e-7
 .control
 set num_threads=1
@@ -394,12 +440,12 @@ set wr_singlescale
 set wr_vecnames
 tran 5n {stop_ns}n {settle_ns}n 5n
 linearize v(outp) v(outn)
-wrdata thd v(outp) v(outn)
+wrdata {name} v(outp) v(outn)
 .endc
 .end
 """
-    run("thd", text)
-    data = read_wrdata(RUN / "thd")
+    run(name, text)
+    data = read_wrdata(RUN / name)
     positive, negative = data.vectors.values()
     return thd_db(data.scale, positive, THD_F0_HZ, negative=negative)
 
@@ -408,15 +454,8 @@ wrdata thd v(outp) v(outn)
 # Search
 # ----------------------------------------------------------------------------
 
-def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], dict]:
-    """Tester loop from code 100 by AC, then the logic over the same strobes.
-
-    Returns the strobes sent, (code, corner) per step, and the pins at the end
-    of the search with the reloaded code.
-    """
-    if not COSIM.exists():
-        raise RuntimeError(f"{COSIM} is missing; run make first")
-
+def ac_search(release: bool = True) -> tuple[list[str], list[tuple[int, float]]]:
+    """Tester loop from code 100 by AC; the strobes sent and (code, corner) per step."""
     strobes = []
     readings = []
     while True:
@@ -428,18 +467,37 @@ def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], di
         if strobe is None or out_of_range or len(strobes) == MAX_STROBES:
             break
         strobes.append(strobe)
+    return strobes, readings
 
+
+def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], dict]:
+    """Tester loop by AC, then the logic over the same strobes.
+
+    Returns the strobes sent, (code, corner) per step, and the pins at the end
+    of the search with the reloaded code.
+    """
+    link_cosim()
+    strobes, readings = ac_search(release)
+    code, _ = readings[-1]
     return strobes, readings, verify(strobes, code, release)
 
 
 def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) -> None:
     """Normal-mode corners and THD at the reloaded code."""
     code, f3db_test = readings[-1]
-    closed = corner_at("closed", pins["reload"], "closed")
-    opened = corner_at("open", pins["reload"], "open")
-    worst = max((closed, opened), key=lambda value: abs(value - 1.6))
-    difference = max(abs(closed - f3db_test), abs(opened - f3db_test)) / f3db_test * 100
-    thd = thd_at(pins["reload"])
+    normal = {}
+    for bus in BUS_STATES:
+        for mode in ("closed", "open"):
+            name = mode if bus == "float" else f"{mode}_bus_{bus}"
+            normal[mode, bus] = corner_at(name, pins["reload"], mode, bus=bus)
+            print(f"normal mode, sampler {mode}, test bus {bus}: {normal[mode, bus]:.6f} MHz")
+    worst = max(normal.values(), key=lambda value: abs(value - 1.6))
+    difference = max(abs(value - f3db_test) for value in normal.values()) / f3db_test * 100
+    bus_shift = max(abs(normal[mode, bus] / normal[mode, "float"] - 1) * 100
+                    for mode, bus in normal)
+    thd = {bus: thd_at(pins["reload"], bus=bus, name=f"thd_bus_{bus}") for bus in BUS_STATES}
+    for bus, value in thd.items():
+        print(f"THD at code {pins['reload']:03b}, test bus {bus}: {value:.2f} dB")
 
     # Codes are printed as bits in a plain line, because every "name = number"
     # line is read as a figure and 100 would read as one hundred.
@@ -449,11 +507,12 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) ->
     print(f"out_of_range = {pins['oor']}")
     print(f"reload_match = {int(pins['reload'] == code)}")
     print(f"f3db_test_mhz = {f3db_test:.6g}")
-    print(f"f3db_closed_mhz = {closed:.6g}")
-    print(f"f3db_open_mhz = {opened:.6g}")
+    print(f"f3db_closed_mhz = {normal['closed', 'float']:.6g}")
+    print(f"f3db_open_mhz = {normal['open', 'float']:.6g}")
     print(f"f3db_mhz = {worst:.6g}")
     print(f"mode_diff_pct = {difference:.6g}")
-    print(f"thd_db = {thd:.6g}")
+    print(f"bus_shift_pct = {bus_shift:.6g}")
+    print(f"thd_db = {max(thd.values()):.6g}")
 
 
 def main() -> int:

@@ -30,16 +30,27 @@ def levels(events, stop):
 # Window and search rules
 # ----------------------------------------------------------------------------
 
+# The tester strobes 0.1% inside the rows' 1.44 to 1.76 MHz.
 @pytest.mark.parametrize("f3db_mhz, strobe", [
     (2.151, "too_high"),
     (1.7601, "too_high"),
-    (1.76, None),
+    (1.76, "too_high"),
+    (1.7583, "too_high"),
+    (1.7582, None),
     (1.6, None),
-    (1.44, None),
+    (1.4415, None),
+    (1.4414, "too_low"),
+    (1.44, "too_low"),
     (1.4399, "too_low"),
 ])
 def test_window(trim, f3db_mhz, strobe):
     assert trim.next_strobe(f3db_mhz) == strobe
+
+
+@pytest.mark.parametrize("f3db_mhz", [float("nan"), 0.0, -1.6])
+def test_reading_that_is_no_corner(trim, f3db_mhz):
+    with pytest.raises(ValueError, match="not a corner"):
+        trim.next_strobe(f3db_mhz)
 
 
 def test_top_end(trim):
@@ -129,12 +140,42 @@ def test_reload_code_outside_range(trim):
 
 def test_pin_mismatch_names_the_step(trim):
     reads = [("test-mode entry", 280.0), ("strobe 1 (too_high)", 480.0)]
-    expected = trim.search_steps(["too_high"])
-    pins = [{"code": 0b100, "oor": 0}, {"code": 0b011, "oor": 0}]
+    expected = [(0b100, 0, 1), (0b101, 0, 1)]
+    pins = [{"code": 0b100, "oor": 0, "done": 1}, {"code": 0b011, "oor": 0, "done": 1}]
     with pytest.raises(RuntimeError, match=r"strobe 1 \(too_high\).*011.*101"):
         trim.check_pins(reads, pins, expected)
     with pytest.raises(RuntimeError, match="pin reads"):
         trim.check_pins(reads, pins[:1], expected)
+
+
+def test_done_mismatch_names_the_step(trim):
+    reads = [("test-mode entry", 280.0), ("strobe 1 (too_high)", 480.0)]
+    expected = [(0b100, 0, 1), (0b101, 0, 1)]
+    pins = [{"code": 0b100, "oor": 0, "done": 1}, {"code": 0b101, "oor": 0, "done": 0}]
+    with pytest.raises(RuntimeError, match=r"strobe 1 \(too_high\): .*done 0.*done 1"):
+        trim.check_pins(reads, pins, expected)
+
+
+def test_expected_reads_released(trim):
+    reads = trim.expected_reads(["too_high", "too_high", "too_high", "too_high"], 0b111)
+    assert reads == [(0b100, 0, 1), (0b101, 0, 1), (0b110, 0, 1), (0b111, 0, 1),
+                     (0b111, 1, 0), (0b111, 1, 0), (0b100, 0, 0), (0b111, 0, 0)]
+
+
+def test_expected_reads_held(trim):
+    reads = trim.expected_reads(["too_high", "too_high", "too_low"], 0b100, release=False)
+    assert reads == [(0b100, 0, 1), (0b101, 0, 0), (0b101, 0, 1), (0b100, 0, 0),
+                     (0b100, 0, 1), (0b100, 0, 0), (0b100, 0, 0)]
+    _, times, _ = trim.sequence(["too_high", "too_high", "too_low"], 0b100, release=False)
+    assert len(reads) == len(times)
+
+
+def test_bus_states(trim):
+    assert trim.bus_lines("float", 1.8) == ""
+    assert "vhold hold 0 0" in trim.bus_lines("low", 1.8)
+    assert "vhold hold 0 1.8" in trim.bus_lines("high", 1.8)
+    with pytest.raises(ValueError, match="flaot"):
+        trim.bus_lines("flaot", 1.8)
 
 
 def test_pin_between_levels(trim):
