@@ -25,9 +25,25 @@ vsn   sn 0 {vdd/2}
 + v(xdut.xoa1.midp)={vdd} v(xdut.xoa1.midn)={vdd}
 + v(xdut.xoa2.midp)={vdd} v(xdut.xoa2.midn)={vdd}
 
+* The operating point holds the forced nodes and the transient starts from
+* it. With uic the device charges are set from the forced nodes with every
+* other node at 0 V, and the first point lands far from the forced state.
 .control
 set num_threads=1
-tran 10n 30u uic
+tran 10n 30u
+
+* ngspice drops an .ic on a node that the netlist lacks with only a
+* message, so every forced node is read back at t = 0.
+let forced_error = 0
+foreach node outp outn xdut.o1p xdut.o1n
+  let forced_error = max(forced_error, abs(v($node)[0]))
+end
+foreach node xdut.xoa1.midp xdut.xoa1.midn xdut.xoa2.midp xdut.xoa2.midn
+  let forced_error = max(forced_error, abs(v($node)[0] - v(vdd)[0]))
+end
+let forced_error_mv = 1000 * forced_error
+echo "forced_error_mv = $&forced_error_mv"
+
 let last = length(time) - 1
 let ep = abs(v(outp) - v(outp)[last])
 let en = abs(v(outn) - v(outn)[last])
@@ -36,7 +52,7 @@ meas tran tn when en=5m cross=last
 let settle_latch_us = 1e6 * max(tp, tn)
 
 let cm_err = abs((v(outp)[last] + v(outn)[last]) / 2 - v(vdd)[last] / 2)
-if cm_err > 0.1
+if cm_err > 0.1 or forced_error_mv > 1
   let settle_latch_us = 1000
 end
 echo "settle_latch_us = $&settle_latch_us"
