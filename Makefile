@@ -86,12 +86,19 @@ install:
 pytest: install
 	$(PYTHON) -m pytest -q tests
 
+# The configurations start together and each writes its own log, which is
+# printed whole once it ends. They start at once because each empties its
+# own run folder first, and a fault run copies the whole build folder.
+RUNS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
+
 signoff: install cosim layout
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(addprefix signoff-,$(RUNS))
 	@echo "pending items (signoff/pending):"; cat signoff/pending
+
+signoff-%:
+	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/$*.log 2>&1; status=$$?; \
+	  cat build/logs/$*.log; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: all pytest signoff
 

@@ -306,6 +306,8 @@ def link_cosim() -> None:
     if not COSIM.exists():
         raise RuntimeError(f"{COSIM} is missing; run make first")
     link = RUN / COSIM_LINK
+    if link.is_symlink() and link.resolve() == COSIM.resolve():
+        return
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM.resolve())
 

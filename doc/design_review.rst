@@ -15,8 +15,10 @@ which added R10 to R15. A reading of the revised plan added R16 and R17.
 A reading of the drawn op-amp, the model, the logic and the flow, with
 short runs where a number was needed, added R18 to R24 and R29, and a
 reading of the plan that followed (binary banks, an ADC-sized sampler,
-drawn banks and a third-order version) added R25 to R28. Each finding that
-held is listed below with its fix and the bench that covers it.
+drawn banks and a third-order version) added R25 to R28. A review of the
+binary banks, the ADC sampler and the new compensation, measured on a clean
+clone and at nine crossings, added R30 to R37. Each finding that held is
+listed below with its fix and the bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +328,79 @@ held is listed below with its fix and the bench that covers it.
        one is a corner of signoff/crossings.toml.
      - stb, ac, cm, startup and trim at ff_hot_rclow_1v98 in
        signoff/crossings.toml (CI), and ``make crossings`` (run X3).
+   * - R30
+     - At sf, 1.62 V, -32 °C with high R and C the search stopped at code
+       011 on a test-bus reading of 1.44026 MHz while the normal-mode
+       corner with the sampler open was 1.43968 MHz. The reading sits 0.02
+       to 0.1% above the normal-mode corner, which itself moves 0.02 to
+       0.05% between the sampler closed and open.
+     - high
+     - The tester guards its window by the 0.1% of trim_mode_diff. It
+       strobes too_low below 1.4415 MHz and too_high above 1.7582 MHz,
+       defined once in vantune/tester.py for the trim, model and logic
+       benches. The trimmed-corner rows keep 1.44 to 1.76 MHz.
+     - trim_f3db and trim_mode_diff at sf_m32c_rchigh in
+       signoff/crossings.toml, tests/test_trim_sequence.py (window edges),
+       and the logic bench's tester on the same thresholds.
+   * - R31
+     - A clean-clone ``make test`` took 1672 s. The logic bench ran about
+       600 s in one Icarus process and its planted strobe fault ran it
+       again.
+     - medium
+     - The strobe fault is aimed at the smoke bench's row. The logic
+       bench's die draws run in worker processes with a fixed seed per
+       draw, and the configurations run side by side.
+     - ``make test`` time of the clean-clone run, in the datasheet's runs
+       table.
+   * - R32
+     - The test bus floats in normal mode in the fixture. Another block may
+       hold it at 0 V or VDD, and the off bus gates then leak into inp and
+       inn behind the 500 Ω source.
+     - medium
+     - The normal-mode benches take the worst of the bus floating, held at
+       0 V and held at VDD.
+     - offset row (the worst of the three states at every seed), thd row
+       and trim_f3db (the worst of the three), trim_mode_diff over every
+       bus state, and the trim bench's bus_shift_pct figure.
+   * - R33
+     - A 4-bit bank puts 6.14 pF (tt) and 6.19 pF (ff_cold) on a first
+       op-amp input at code 0000, against the 5.6 pF budget.
+     - medium
+     - The third order sets its own summing-node row from its code-0000
+       margins.
+     - Not built yet. The third-order version is later work.
+   * - R34
+     - At code 000 the inner nodes of three banks sit on each summing node,
+       so drawn straps could take 0.36 to 0.72 pF against the 0.46 pF that
+       the schematic banks leave.
+     - medium
+     - Gates at the virtual-ground end and short straps on one metal, with
+       the drawn bank's summing-node figure read from its extraction first.
+     - Not built yet. The banks are not drawn yet.
+   * - R35
+     - No bench closed the ADC sampler onto charged capacitors.
+     - medium
+     - A kick bench at the searched code: capacitors reset to VCM must be
+       within 0.88 mV of their final value 100 ns after the sampler closes.
+       The rail-charged case and the 0.44 and 0.22 mV times are published.
+     - Own row kick_settle (kick bench) at four corners, and the
+       datasheet's tracking-time table.
+   * - R36
+     - In a checkout whose path holds a capital letter, ``make trim``
+       failed with "mismatched XSPICE/co-simulator input counts: 9/0",
+       because ngspice lowercases d_cosim's sim_args.
+     - high
+     - The trim bench links the co-simulation image into its run folder
+       under a lowercase name and passes that relative name.
+     - ``make trim`` from a clone under a path with capitals (run C1).
+   * - R37
+     - startup_latch forced inner op-amp nodes by name, and ngspice ignores
+       an initial condition on a missing node with only a message.
+     - medium
+     - The bench reads every forced node back at t = 0 and fails when one
+       is off. This found that the forced state had never held under uic,
+       so the transient now starts from an operating point that holds it.
+     - startup_latched row at four corners, on the extracted op-amps.
 
 2 Notes without a fault
 =======================
