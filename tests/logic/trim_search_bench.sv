@@ -147,27 +147,41 @@ module trim_search_bench;
     // Model parameters
     // ------------------------------------------------------------------------
 
-    real r_in_nominal [0:7], r_fb_nominal [0:7], r_q_nominal [0:7], r_int_nominal [0:7];
+    real r_in_nominal   [0:7], r_fb_nominal   [0:7], r_q_nominal   [0:7], r_int_nominal   [0:7];
+    real tau_in_nominal [0:7], tau_fb_nominal [0:7], tau_q_nominal [0:7], tau_int_nominal [0:7];
     real c1_nominal, c2_nominal;
 
     task automatic keep_nominal;
         for (int c = 0; c < 8; c++) begin
-            r_in_nominal[c]  = model.r_in[c];
-            r_fb_nominal[c]  = model.r_fb[c];
-            r_q_nominal[c]   = model.r_q[c];
-            r_int_nominal[c] = model.r_int[c];
+            r_in_nominal[c]    = model.r_in[c];
+            r_fb_nominal[c]    = model.r_fb[c];
+            r_q_nominal[c]     = model.r_q[c];
+            r_int_nominal[c]   = model.r_int[c];
+            tau_in_nominal[c]  = model.tau_in[c];
+            tau_fb_nominal[c]  = model.tau_fb[c];
+            tau_q_nominal[c]   = model.tau_q[c];
+            tau_int_nominal[c] = model.tau_int[c];
         end
         c1_nominal = model.c1;
         c2_nominal = model.c2;
     endtask
 
+    // A bank's delay is its resistance times the capacitance of its inner
+    // nodes, so each tau follows its bank's resistance ratio at that code.
+    task automatic scale_banks(input int c, input real in_ratio, input real fb_ratio,
+                               input real q_ratio, input real int_ratio);
+        model.r_in[c]    = r_in_nominal[c]    * in_ratio;
+        model.r_fb[c]    = r_fb_nominal[c]    * fb_ratio;
+        model.r_q[c]     = r_q_nominal[c]     * q_ratio;
+        model.r_int[c]   = r_int_nominal[c]   * int_ratio;
+        model.tau_in[c]  = tau_in_nominal[c]  * in_ratio;
+        model.tau_fb[c]  = tau_fb_nominal[c]  * fb_ratio;
+        model.tau_q[c]   = tau_q_nominal[c]   * q_ratio;
+        model.tau_int[c] = tau_int_nominal[c] * int_ratio;
+    endtask
+
     task automatic scale_model(input real r_scale, input real c_scale);
-        for (int c = 0; c < 8; c++) begin
-            model.r_in[c]  = r_in_nominal[c]  * r_scale;
-            model.r_fb[c]  = r_fb_nominal[c]  * r_scale;
-            model.r_q[c]   = r_q_nominal[c]   * r_scale;
-            model.r_int[c] = r_int_nominal[c] * r_scale;
-        end
+        for (int c = 0; c < 8; c++) scale_banks(c, r_scale, r_scale, r_scale, r_scale);
         model.c1 = c1_nominal * c_scale;
         model.c2 = c2_nominal * c_scale;
         model.load_code();
@@ -283,12 +297,11 @@ module trim_search_bench;
     // The model is the half circuit, so each bank takes the mean of its p
     // and n instances.
     task automatic apply_die;
-        for (int c = 0; c < 8; c++) begin
-            model.r_in[c]  = r_in_nominal[c]  * (bank_ratio[0][c] + bank_ratio[1][c]) / 2.0;
-            model.r_fb[c]  = r_fb_nominal[c]  * (bank_ratio[2][c] + bank_ratio[3][c]) / 2.0;
-            model.r_q[c]   = r_q_nominal[c]   * (bank_ratio[4][c] + bank_ratio[5][c]) / 2.0;
-            model.r_int[c] = r_int_nominal[c] * (bank_ratio[6][c] + bank_ratio[7][c]) / 2.0;
-        end
+        for (int c = 0; c < 8; c++)
+            scale_banks(c, (bank_ratio[0][c] + bank_ratio[1][c]) / 2.0,
+                           (bank_ratio[2][c] + bank_ratio[3][c]) / 2.0,
+                           (bank_ratio[4][c] + bank_ratio[5][c]) / 2.0,
+                           (bank_ratio[6][c] + bank_ratio[7][c]) / 2.0);
         model.c1 = c1_nominal * c1_ratio;
         model.c2 = c2_nominal * c2_ratio;
         model.load_code();
