@@ -138,11 +138,13 @@ thd: install cosim layout
 # the bench runs again there with the longer count. The plot needs matplotlib
 # (make plots installs it).
 YIELD_RUN := build/yield/run/spec/logic/tt
+WINDOW    := $(shell $(PYTHON) -c "from vantune.tester import ROW_LOW_HZ, ROW_HIGH_HZ, plusargs; \
+               print(' '.join(plusargs()), f'+row_low_hz={ROW_LOW_HZ:.6e} +row_high_hz={ROW_HIGH_HZ:.6e}')")
 
 yield: install layout
 	signoff sim signoff/vantune.toml logic --corner tt --out build/yield/run
 	vvp -n $(YIELD_RUN)/trim_search_bench.vvp +parameters=$(YIELD_RUN)/model_parameters.txt \
-	  +draws=1000 +corners=build/yield/corners.txt > build/yield/yield.log
+	  +draws=1000 +corners=build/yield/corners.txt $(WINDOW) > build/yield/yield.log
 	@grep -E "^(failures|trim_yield_pct) = " build/yield/yield.log
 	$(PYTHON) doc/plot_yield.py build/yield/corners.txt doc/figures/yield.png
 

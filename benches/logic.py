@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from blocks import write_block_parameters
+from vantune.tester import ROW_HIGH_HZ, ROW_LOW_HZ, plusargs
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 
@@ -56,8 +57,9 @@ def main() -> int:
     bench = build("trim_search_bench", BENCH_SOURCES)
     reset = build("trim_search_reset", RESET_SOURCES)
 
-    figures = simulate(bench, [f"+parameters={parameters}", f"+corners={RUN / 'corners.txt'}"],
-                       BENCH_FIGURES)
+    window = [*plusargs(), f"+row_low_hz={ROW_LOW_HZ:.6e}", f"+row_high_hz={ROW_HIGH_HZ:.6e}"]
+    figures = simulate(bench, [f"+parameters={parameters}", f"+corners={RUN / 'corners.txt'}",
+                               *window], BENCH_FIGURES)
     figures |= simulate(reset, [], RESET_FIGURES)
 
     for name, value in figures.items():

@@ -6,12 +6,9 @@
 
 module trim_search_bench;
 
-    localparam real PERIOD      = 20.0;
-    localparam real SKEW        = 7.0;
-    localparam real F_LOW_HZ    = 1.44e6;
-    localparam real F_HIGH_HZ   = 1.76e6;
-    localparam int  MAX_STROBES = 9;
-    localparam int  SEED        = 130;
+    localparam real PERIOD = 20.0;
+    localparam real SKEW   = 7.0;
+    localparam int  SEED   = 130;
 
     logic       clk       = 1'b0;
     logic       rst_n     = 1'b0;
@@ -40,10 +37,8 @@ module trim_search_bench;
     filter_model model (.vin(vin), .code(code), .vout(vout));
 
     trim_search_tester #(
-        .PERIOD    (PERIOD),
-        .SKEW      (SKEW),
-        .F_LOW_HZ  (F_LOW_HZ),
-        .F_HIGH_HZ (F_HIGH_HZ)
+        .PERIOD (PERIOD),
+        .SKEW   (SKEW)
     ) tester (
         .clk          (clk),
         .test_mode    (test_mode),
@@ -78,8 +73,12 @@ module trim_search_bench;
               $sformatf("expected %b %b %b", want_code, want_done, want_range));
     endtask
 
+    // trimmed-corner rows, from the plusargs
+    real row_low_hz, row_high_hz;
+    int  max_strobes;
+
     function automatic bit in_window(input real f3db_hz);
-        return f3db_hz >= F_LOW_HZ && f3db_hz <= F_HIGH_HZ;
+        return f3db_hz >= row_low_hz && f3db_hz <= row_high_hz;
     endfunction
 
     task automatic clocks(input int count);
@@ -125,19 +124,20 @@ module trim_search_bench;
         clocks(5);
     endtask
 
-    // A search that lands, or that ends out of range at the end that no code
-    // can leave. The corner falls with the code at every draw, because every
-    // count adds resistance, so the end code's corner outside
-    // the window shows that no code reaches it.
+    // A search that lands in the rows, or that ends out of range at the end
+    // that no code can leave. The corner falls with the code at every draw,
+    // because every count adds resistance. The end code is judged against
+    // the tester's guarded window rather than the rows, because a reading
+    // between the two edges still raises a strobe and ends out of range.
     task automatic search_and_check(input string name, output bit landed, output real f3db_hz);
         int  strobes;
         bit  beyond;
-        tester.search(MAX_STROBES, f3db_hz, strobes);
+        tester.search(max_strobes, f3db_hz, strobes);
         landed = done === 1'b1 && out_of_range === 1'b0 && in_window(f3db_hz)
                  && code === tester.measured_code;
         beyond = out_of_range === 1'b1 && done === 1'b0 && code === tester.measured_code
-                 && ((code === 3'b111 && f3db_hz > F_HIGH_HZ)
-                  || (code === 3'b000 && f3db_hz < F_LOW_HZ));
+                 && ((code === 3'b111 && f3db_hz > tester.strobe_high_hz)
+                  || (code === 3'b000 && f3db_hz < tester.strobe_low_hz));
         check(name, landed || beyond,
               $sformatf("after %0d strobes, corner %.4f MHz at code %b", strobes,
                         f3db_hz / 1e6, tester.measured_code));
@@ -325,6 +325,12 @@ module trim_search_bench;
     initial begin
         if (!$value$plusargs("parameters=%s", parameter_path))
             $fatal(1, "trim_search_bench: no +parameters=FILE");
+        if (!$value$plusargs("max_strobes=%d", max_strobes))
+            $fatal(1, "trim_search_bench: no +max_strobes=N");
+        if (!$value$plusargs("row_low_hz=%f", row_low_hz))
+            $fatal(1, "trim_search_bench: no +row_low_hz=HZ");
+        if (!$value$plusargs("row_high_hz=%f", row_high_hz))
+            $fatal(1, "trim_search_bench: no +row_high_hz=HZ");
         void'($value$plusargs("draws=%d", draws));
         void'($value$plusargs("corners=%s", corner_path));
         if (draws < 1) $fatal(1, "trim_search_bench: +draws=%0d", draws);

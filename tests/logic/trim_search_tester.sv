@@ -7,8 +7,6 @@
 module trim_search_tester #(
     parameter real PERIOD         = 20.0,
     parameter real SKEW           = 7.0,
-    parameter real F_LOW_HZ       = 1.44e6,
-    parameter real F_HIGH_HZ      = 1.76e6,
     parameter int  STROBE_CLOCKS  = 3,
     parameter int  SETTLE_CLOCKS  = 5
 ) (
@@ -25,10 +23,25 @@ module trim_search_tester #(
 
     corner_meter meter (.vin(vin), .vout(vout));
 
+    // ------------------------------------------------------------------------
+    // Guarded window
+    // ------------------------------------------------------------------------
+
+    // Every threshold comes from vantune/tester.py through the plusargs. A
+    // missing one stops the run, because a default here would be a second
+    // copy of the window that can drift from the first.
+    real strobe_low_hz, strobe_high_hz;
+
     initial begin
         test_mode = 1'b0;
         too_high  = 1'b0;
         too_low   = 1'b0;
+        if (!$value$plusargs("strobe_low_hz=%f", strobe_low_hz))
+            $fatal(1, "trim_search_tester: no +strobe_low_hz=HZ");
+        if (!$value$plusargs("strobe_high_hz=%f", strobe_high_hz))
+            $fatal(1, "trim_search_tester: no +strobe_high_hz=HZ");
+        if (!(strobe_low_hz > 0.0 && strobe_low_hz < strobe_high_hz))
+            $fatal(1, "trim_search_tester: window %g to %g Hz", strobe_low_hz, strobe_high_hz);
     end
 
     // ------------------------------------------------------------------------
@@ -109,9 +122,9 @@ module trim_search_tester #(
     endtask
 
     // Measure, strobe by the window rule, and repeat until the corner lies in
-    // the window, out_of_range is set or max_strobes have been given. On
-    // out_of_range the code is frozen, so the last corner is that of the end
-    // code and is not measured again.
+    // the guarded window, out_of_range is set or max_strobes have been given.
+    // On out_of_range the code is frozen, so the last corner is that of the
+    // end code and is not measured again.
     task automatic search(input int max_strobes, output real f3db_hz, output int strobes);
         logic [2:0] previous;
         logic       up;
@@ -119,9 +132,9 @@ module trim_search_tester #(
         forever begin
             measure(f3db_hz);
             if (strobes == 0) first_hz = f3db_hz;
-            if (f3db_hz >= F_LOW_HZ && f3db_hz <= F_HIGH_HZ) break;
+            if (f3db_hz >= strobe_low_hz && f3db_hz <= strobe_high_hz) break;
 
-            up     = f3db_hz > F_HIGH_HZ;
+            up       = f3db_hz > strobe_high_hz;
             previous = code;
             strobe(up, !up, STROBE_CLOCKS, SETTLE_CLOCKS);
             strobes++;
