@@ -134,18 +134,16 @@ thd: install cosim layout
 	  --out build/thd 2>&1 | tee build/thd.log
 
 # Model trim over 1000 draws of process and mismatch. The logic bench at tt
-# leaves the block parameters and its compiled bench in its run folder, and
-# the bench runs again there with the longer count. The plot needs matplotlib
-# (make plots installs it).
+# leaves the block parameters in its run folder, and the bench runs again
+# from them with the longer count, split over the same workers. The plot
+# needs matplotlib (make plots installs it).
 YIELD_RUN := build/yield/run/spec/logic/tt
-WINDOW    := $(shell $(PYTHON) -c "from vantune.tester import ROW_LOW_HZ, ROW_HIGH_HZ, plusargs; \
-               print(' '.join(plusargs()), f'+row_low_hz={ROW_LOW_HZ:.6e} +row_high_hz={ROW_HIGH_HZ:.6e}')")
 
 yield: install layout
 	signoff sim signoff/vantune.toml logic --corner tt --out build/yield/run
-	vvp -n $(YIELD_RUN)/trim_search_bench.vvp +parameters=$(YIELD_RUN)/model_parameters.txt \
-	  +draws=1000 +corners=build/yield/corners.txt $(WINDOW) > build/yield/yield.log
-	@grep -E "^(failures|trim_yield_pct) = " build/yield/yield.log
+	set -o pipefail; $(PYTHON) benches/logic.py --parameters $(YIELD_RUN)/model_parameters.txt \
+	  --draws 1000 --corners build/yield/corners.txt --out build/yield/draws | tee build/yield/yield.log
+	@grep -q "^failures = 0$$" build/yield/yield.log || { echo "yield: failed checks in build/yield/yield.log" >&2; exit 1; }
 	$(PYTHON) doc/plot_yield.py build/yield/corners.txt doc/figures/yield.png
 
 # Datasheet plots from the last signoff run (RUN names it) and the last

@@ -221,13 +221,25 @@ module trim_search_bench;
     localparam int  BANKS            = 8;
     localparam int  UNITS            = 10;
 
-    int  seed = SEED;
+    int  seed;
     real unit_ohm [0:BANKS*UNITS-1];
     real bank_ratio [0:BANKS-1][0:7];
     real c1_ratio, c2_ratio;
 
     function automatic real normal;
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // Every draw seeds its own stream from its number, so draw n is the same
+    // whatever worker runs it. The number is mixed first (murmur3's
+    // finaliser), because $dist_normal gives nearly equal first values from
+    // neighbouring seeds.
+    function automatic int draw_seed(input int n);
+        int unsigned h;
+        h = n * 32'h9e3779b9 + SEED;
+        h = (h ^ (h >> 16)) * 32'h85ebca6b;
+        h = (h ^ (h >> 13)) * 32'hc2b2ae35;
+        return h ^ (h >> 16);
     endfunction
 
     function automatic real body_ohm(input real length);
@@ -264,11 +276,10 @@ module trim_search_bench;
         return 2.0e-15 * area_factor * side * side * (1.0 + MISMATCH_MIM * mismatch / side);
     endfunction
 
-    // Every draw takes the same count of normals, so draw n is the same
-    // whatever the count of draws.
-    task automatic draw_die;
+    task automatic draw_die(input int n);
         real sheet, head, area, side, length, nominal, body_draw, head_draw;
         real cap [0:3];
+        seed  = draw_seed(n);
         sheet = 1.0 + SIGMA_SHEET * normal();
         head  = 1.0 + SIGMA_HEAD * normal();
         area  = 1.0 + SIGMA_MIM_AREA * normal();
@@ -308,45 +319,15 @@ module trim_search_bench;
     endtask
 
     // ------------------------------------------------------------------------
-    // Sequence
+    // Fixed sequence
     // ------------------------------------------------------------------------
 
-    string      parameter_path;
-    string      corner_path = "";
-    int         draws       = 200;
-    int         corner_file = 0;
-    int         landed_count = 0;
-    int         strobes_taken;
-    real        phases [0:2] = '{1.0, 7.0, 19.0};
-    bit         landed;
-    real        f3db_hz, searched_hz, reloaded_hz;
-    logic [2:0] searched_code, previous;
-
-    initial begin
-        if (!$value$plusargs("parameters=%s", parameter_path))
-            $fatal(1, "trim_search_bench: no +parameters=FILE");
-        if (!$value$plusargs("max_strobes=%d", max_strobes))
-            $fatal(1, "trim_search_bench: no +max_strobes=N");
-        if (!$value$plusargs("row_low_hz=%f", row_low_hz))
-            $fatal(1, "trim_search_bench: no +row_low_hz=HZ");
-        if (!$value$plusargs("row_high_hz=%f", row_high_hz))
-            $fatal(1, "trim_search_bench: no +row_high_hz=HZ");
-        void'($value$plusargs("draws=%d", draws));
-        void'($value$plusargs("corners=%s", corner_path));
-        if (draws < 1) $fatal(1, "trim_search_bench: +draws=%0d", draws);
-        if (corner_path != "") begin
-            corner_file = $fopen(corner_path, "w");
-            if (corner_file == 0) $fatal(1, "trim_search_bench: cannot write %s", corner_path);
-            $fdisplay(corner_file, "# draw corner_100_hz code corner_hz landed");
-        end
-
-        // reset, then the model once the code is known
-        clocks(3);
-        check_pins("power-on reset", 3'b100, 1'b0, 1'b0);
-        rst_n = 1'b1;
-        clocks(5);
-        model.load_parameters(parameter_path);
-        keep_nominal();
+    task automatic fixed_sequence;
+        int         strobes_taken;
+        real        phases [0:2] = '{1.0, 7.0, 19.0};
+        bit         landed;
+        real        f3db_hz, searched_hz, reloaded_hz;
+        logic [2:0] searched_code, previous;
 
         // search at the model's parameters
         enter_test_mode("nominal");
@@ -482,27 +463,85 @@ module trim_search_bench;
         check_pins("reset released in test mode", 3'b100, 1'b1, 1'b0);
         search_and_check("search after mid-search reset", landed, f3db_hz);
         check("search after mid-search reset lands", landed);
+    endtask
 
-        // draws of the kit's spread
-        for (int n = 0; n < draws; n++) begin
-            draw_die();
+    // ------------------------------------------------------------------------
+    // Die draws
+    // ------------------------------------------------------------------------
+
+    int landed_count = 0;
+
+    // The model restarts from rest once the entry has loaded code 100, so a
+    // draw's corners do not carry the last digits of the die before it.
+    task automatic run_draws(input int first, input int count, input int corner_file);
+        bit  landed;
+        real f3db_hz;
+        for (int n = first; n < first + count; n++) begin
+            draw_die(n);
             apply_die();
             reenter_test_mode($sformatf("draw %0d", n));
+            model.reset_state();
             search_and_check($sformatf("draw %0d", n), landed, f3db_hz);
             if (landed) landed_count++;
             if (corner_file != 0)
                 $fdisplay(corner_file, "%0d %.6e %b %.6e %0d", n, tester.first_hz, code,
                           f3db_hz, landed);
         end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    string parameter_path;
+    string corner_path = "";
+    bit    with_sequence;
+    int    first_draw, draws;
+    int    corner_file = 0;
+
+    initial begin
+        if (!$value$plusargs("parameters=%s", parameter_path))
+            $fatal(1, "trim_search_bench: no +parameters=FILE");
+        if (!$value$plusargs("first_draw=%d", first_draw))
+            $fatal(1, "trim_search_bench: no +first_draw=N");
+        if (!$value$plusargs("draws=%d", draws))
+            $fatal(1, "trim_search_bench: no +draws=N");
+        if (!$value$plusargs("max_strobes=%d", max_strobes))
+            $fatal(1, "trim_search_bench: no +max_strobes=N");
+        if (!$value$plusargs("row_low_hz=%f", row_low_hz))
+            $fatal(1, "trim_search_bench: no +row_low_hz=HZ");
+        if (!$value$plusargs("row_high_hz=%f", row_high_hz))
+            $fatal(1, "trim_search_bench: no +row_high_hz=HZ");
+        if (first_draw < 0 || draws < 0 || max_strobes < 1)
+            $fatal(1, "trim_search_bench: +first_draw=%0d +draws=%0d +max_strobes=%0d",
+                   first_draw, draws, max_strobes);
+        with_sequence = $test$plusargs("sequence");
+        void'($value$plusargs("corners=%s", corner_path));
+        if (corner_path != "") begin
+            corner_file = $fopen(corner_path, "w");
+            if (corner_file == 0) $fatal(1, "trim_search_bench: cannot write %s", corner_path);
+            $fdisplay(corner_file, "# draw corner_100_hz code corner_hz landed");
+        end
+
+        // reset, then the model once the code is known
+        clocks(3);
+        if (with_sequence) check_pins("power-on reset", 3'b100, 1'b0, 1'b0);
+        rst_n = 1'b1;
+        clocks(5);
+        model.load_parameters(parameter_path);
+        keep_nominal();
+
+        if (with_sequence) fixed_sequence();
+        run_draws(first_draw, draws, corner_file);
         if (corner_file != 0) $fclose(corner_file);
 
         checks   += tester.checks;
         failures += tester.failures;
-        $display("%0d draws, %0d landed, %0d measurements", draws, landed_count,
-                 tester.measurements);
+        $display("%0d measurements", tester.measurements);
+        $display("draws = %0d", draws);
+        $display("landed = %0d", landed_count);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
-        $display("trim_yield_pct = %.2f", 100.0 * landed_count / draws);
         $finish;
     end
 
