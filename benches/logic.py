@@ -99,8 +99,8 @@ def run_jobs(run: Path, jobs: list[Job]) -> list[dict[str, int]]:
     return [future.result() for future in futures]
 
 
-# Each job's file holds a header and its own draws in order; a draw missing,
-# repeated or out of place fails the run.
+# Each job's file holds a header and its own draws in order. A draw that is
+# missing, repeated or out of place fails the run.
 def merge_corners(jobs: list[Job], output: Path, draws: int) -> None:
     lines = [CORNER_HEADER]
     for job in jobs:
