@@ -98,15 +98,33 @@ reset, following the timing rules above.
 ### 3.2 Trim search
 
 Every entry to test mode loads code 100 and clears both flags. The tester
-reads the corner as atb out against atb in. When the corner reads above
-1.76 MHz it pulses too_high, which raises the code by one (a larger R). When
-it reads below 1.44 MHz it pulses too_low. A strobe counts once, at its
-rising edge, so the tester releases it before each new measurement. done is
-set while neither strobe is high and out_of_range is clear. A strobe past 000
-or 111 sets out_of_range, which holds the code until the next test-mode entry
-or reset. Two strobes raised together give no step, but they can resolve one
-clock apart and give one step. A strobe shorter than two clocks can be
-missed, and the next measurement recovers it.
+reads the corner as atb out against atb in, and strobes by the thresholds
+in the next table. too_high raises the code by one (a larger R) and too_low
+lowers it. A strobe counts once, at its rising edge, so the tester releases
+it before each new measurement. done is set while neither strobe is high
+and out_of_range is clear. A strobe past 000 or 111 sets out_of_range,
+which holds the code until the next test-mode entry or reset. Two strobes
+raised together give no step, but they can resolve one clock apart and give
+one step. A strobe shorter than two clocks can be missed, and the next
+measurement recovers it.
+
+The tester's thresholds are given in the next table.
+
+| Test-mode reading | Strobe |
+|-------------------|--------|
+| above 1.7582 MHz  | too_high |
+| 1.4415 to 1.7582 MHz | none, the search ends |
+| below 1.4415 MHz  | too_low |
+
+The thresholds lie 0.1% inside the 1.44 to 1.76 MHz of the trimmed-corner
+rows. The reading on the test bus can differ from the normal-mode corner by
+up to 0.1% (row trim_mode_diff), and the normal-mode corner itself moves by
+0.02 to 0.05% between the ADC sampler closed and open, so no reading can
+equal it in both states. With the window guarded by that accuracy, a
+reading inside it always belongs to a normal-mode corner inside the rows,
+and every reading outside the rows still raises a strobe. The guarded
+window is 22.0% wide against a largest step of 15.3%. The thresholds are
+defined once, in vantune/tester.py, for the trim, model and logic benches.
 
 ## 4 Results
 
