@@ -88,8 +88,15 @@ pytest: install
 
 # The configurations start together and each writes its own log, which is
 # printed whole once it ends. They start at once because each empties its
-# own run folder first, and a fault run copies the whole build folder.
-RUNS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
+# own run folder first, and a fault run copies the whole build folder. The
+# filter and its crossings share the cores, so no more simulators run at
+# once than there are cores, because a stability run takes about 2.7 GB.
+RUNS  := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
+CORES := $(shell nproc)
+HALF  := $(shell echo $$(( ($(CORES) + 1) / 2 )))
+SHARE_vantune   := $(HALF)
+SHARE_crossings := $(shell echo $$(( $(CORES) - $(HALF) > 0 ? $(CORES) - $(HALF) : 1 )))
+SHARE_opamp     := 1
 
 signoff: install cosim layout
 	@mkdir -p build/logs
@@ -97,8 +104,8 @@ signoff: install cosim layout
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 
 signoff-%:
-	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/$*.log 2>&1; status=$$?; \
-	  cat build/logs/$*.log; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run -j $(or $(SHARE_$*),1) signoff/$*.toml > build/logs/$*.log 2>&1; \
+	  status=$$?; cat build/logs/$*.log; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: all pytest signoff
 

@@ -484,8 +484,9 @@ def search(release: bool = True) -> tuple[list[str], list[tuple[int, float]], di
     return strobes, readings, verify(strobes, code, release)
 
 
-def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) -> None:
-    """Normal-mode corners and THD at the reloaded code."""
+def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
+           distortion: bool = True) -> None:
+    """Normal-mode corners, and THD unless left out, at the reloaded code."""
     code, f3db_test = readings[-1]
     normal = {}
     for bus in BUS_STATES:
@@ -497,7 +498,9 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) ->
     difference = max(abs(value - f3db_test) for value in normal.values()) / f3db_test * 100
     bus_shift = max(abs(normal[mode, bus] / normal[mode, "float"] - 1) * 100
                     for mode, bus in normal)
-    thd = {bus: thd_at(pins["reload"], bus=bus, name=f"thd_bus_{bus}") for bus in BUS_STATES}
+    thd = {}
+    if distortion:
+        thd = {bus: thd_at(pins["reload"], bus=bus, name=f"thd_bus_{bus}") for bus in BUS_STATES}
     for bus, value in thd.items():
         print(f"THD at code {pins['reload']:03b}, test bus {bus}: {value:.2f} dB")
 
@@ -514,15 +517,18 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict) ->
     print(f"f3db_mhz = {worst:.6g}")
     print(f"mode_diff_pct = {difference:.6g}")
     print(f"bus_shift_pct = {bus_shift:.6g}")
-    print(f"thd_db = {max(thd.values()):.6g}")
+    if thd:
+        print(f"thd_db = {max(thd.values()):.6g}")
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description="tester search on the whole filter")
     parser.add_argument("--hold", action="store_true",
                         help="leave a strobe high while the next step needs the same one")
-    release = not parser.parse_args().hold
-    report(*search(release))
+    parser.add_argument("--without-thd", action="store_true",
+                        help="leave out the distortion runs, where no row reads THD")
+    arguments = parser.parse_args()
+    report(*search(not arguments.hold), distortion=not arguments.without_thd)
     return 0
 
 

@@ -358,7 +358,9 @@ listed below with its fix and the bench that covers it.
        inn behind the 500 Ω source.
      - medium
      - The normal-mode benches take the worst of the bus floating, held at
-       0 V and held at VDD.
+       0 V and held at VDD. They found the lvt bus PMOS leaking about 20 µA
+       a line at fs, 125 °C, which moved the corner by 0.04%. The bus PMOS
+       is standard-Vt and the NMOS wider.
      - offset row (the worst of the three states at every seed), thd row
        and trim_f3db (the worst of the three), trim_mode_diff over every
        bus state, and the trim bench's bus_shift_pct figure.
