@@ -93,9 +93,8 @@ pytest: install
 # once than there are cores, because a stability run takes about 2.7 GB.
 RUNS  := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
 CORES := $(shell nproc)
-HALF  := $(shell echo $$(( ($(CORES) + 1) / 2 )))
-SHARE_vantune   := $(HALF)
-SHARE_crossings := $(shell echo $$(( $(CORES) - $(HALF) > 0 ? $(CORES) - $(HALF) : 1 )))
+SHARE_vantune   := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
+SHARE_crossings := $(shell echo $$(( $(CORES) > $(SHARE_vantune) ? $(CORES) - $(SHARE_vantune) : 1 )))
 SHARE_opamp     := 1
 
 signoff: install cosim layout

@@ -20,6 +20,9 @@ fail() {
 }
 
 # Flow
+# A parallel make that calls the sign-off passes its job flags down here,
+# and the flow's steps are not safe to run in parallel, so they are dropped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work"
 mkdir -p "$work"
 timeout 6m make -C "$work" -f "$FLOW_HOME/Makefile" \

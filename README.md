@@ -47,7 +47,11 @@ virtual ground, keeps a small PMOS. Every gate is under 1% of R at ss_cold
 with its channel at VDD/2. The passive network (spice/network.sp) holds
 the banks, the integrating capacitors, the bias, the driver and the test
 bus, and spice/filter.sp joins it to the two op-amps, whose CMFB sense
-inputs are tied to their outputs there.
+inputs are tied to their outputs there. Each test-bus line is a 2 kΩ
+isolation resistor and a gate of an lvt NMOS and a standard-Vt PMOS. The
+bus is shared on the microcontroller, and another block may hold it at 0 V
+or VDD while the filter runs, so the PMOS is standard-Vt to keep its
+leakage out of the filter at 125 °C.
 
 The op-amp is a two-stage Miller amplifier with an nfet_01v8_lvt input pair
 (200 µA), a 450 µA PMOS second stage of 143/0.5 µm, a 2.7 pF Miller
@@ -270,7 +274,11 @@ at tt (both by doc/plot_model.py from run V4).
 
 The logic bench (tests/logic/trim_search_bench.sv) runs trim_search on the
 model at the block parameters of its corner and over 200 draws spread by
-the PDK's R and C process spread and mismatch of the binary banks. Its
+the PDK's R and C process spread and mismatch of the binary banks. Each
+draw scales every bank's transfer delay with its resistance and has a seed
+of its own, so benches/logic.py runs the draws in jobs of ten over up to
+eight worker processes and the result does not depend on the worker count.
+The tester in the bench strobes by the thresholds of section 3.2. Its
 sequences are a reset in a search, leaving and re-entering test mode, a
 held strobe, both strobes together, strobes at the two-clock minimum,
 out_of_range at both ends with parameters outside the reach, and code_load
