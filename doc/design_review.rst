@@ -350,8 +350,8 @@ listed below with its fix and the bench that covers it.
      - The strobe fault is aimed at the smoke bench's row. The logic
        bench's die draws run in worker processes with a fixed seed per
        draw, and the configurations run side by side.
-     - ``make test`` time of the clean-clone run, in the datasheet's runs
-       table.
+     - Run V7, a clean-clone ``.ci/run``: ``make test`` took 728 s on
+       8 cores, the logic bench 127 s.
    * - R32
      - The test bus floats in normal mode in the fixture. Another block may
        hold it at 0 V or VDD, and the off bus gates then leak into inp and

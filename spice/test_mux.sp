@@ -19,7 +19,7 @@ xr2b outp m2 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 xr3a outn m3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 xr3b outn m3 vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 
-* bus gates, Ron 424 Ohm at VDD/2, ss, 1.62 V, -40 C
+* bus gates, Ron under 500 Ohm at VDD/2, ss, 1.62 V, -40 C
 * Another block may hold the bus at VDD in normal mode, and an off lvt PMOS
 * then leaks about 20 uA a line into the filter at fs and 125 C. The PMOS is
 * standard-Vt, and the lvt NMOS alone is sized for the Ron.

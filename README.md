@@ -135,106 +135,122 @@ defined once, in vantune/tester.py, for the trim, model and logic benches.
 ### 4.1 Runs
 
 Every figure of this section names the run that made it. The runs are
-listed in the next table. Commits f2488d9 and d367d19 hold the same
-netlists, benches and configurations. Runs V4, X3, T2, H2 and DR2 were made
-on the circuit described above. The older runs were made on the
-tapped-string banks with the first ADC switch, and are kept where they were
-not repeated and say so.
+listed in the next table. Runs V7, C1, M2, Y2 and H3 were made on the
+circuit described above, and runs V5 and V6 are the clean-clone runs that
+failed before it. Runs X3, T2 and DR2 were made before the test-bus PMOS
+became standard-Vt (section 4.9), and M1 and Y1 on the tapped-string banks
+with the first ADC switch. They are kept where they were not repeated and
+say so. The datasheet's figures of the response, the model and the
+layout were plotted from run V4, whose figures run V7 repeats to within
+one unit of the last digit given.
 
 | Run | Command | Commit | Source | Date |
 |-----|---------|--------|--------|------|
-| V4 | `bash .ci/run` on a clean clone with an empty HOME and CI=true (`make test`, every configuration in signoff/) | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
+| V7 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/) | 2ccc70a | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| V6 | the same command, failed at the flow bench (section 4.1) | 6e4f24c | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| V5 | the same command, failed at trim_mode_diff (section 4.9) and out of memory | 82e5fd3 | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| C1 | `make trim` in a clone under a folder from mktemp, whose name holds capitals | 51b0818 | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| M2 | `make offset300`, tt and ss_cold | 6065619 | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| Y2 | `make yield`, 1000 draws at tt | 77257e7 | model on binary-bank parameters | 2026-12-25 |
+| H3 | `make holding`, ff_cold | 6065619 | both op-amps extracted, other blocks schematic | 2026-12-25 |
 | X3 | `make crossings`, 17 crossings | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | T2 | `make thd`, ss_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
-| H2 | `make holding`, ff_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
-| M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
 | DR2 | `make drift` | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
-| Y1 | `make yield`, 1000 draws at tt | 88b9a4a | model on string-bank parameters | 2026-12-24 |
+| V4 | `bash .ci/run` on a clean clone with an empty HOME and CI=true | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
+| M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
 
-In run V4 `make test` took 1112 s on 8 cores, and the whole `.ci/run`
-18.6 minutes. The same command on a clean clone of 11c9eb2, whose netlists,
-benches and configurations equal d367d19's, took 1345 s in `make test` and
-22.6 minutes in all with the same verdicts, so the run time varies by
-about 20% with the machine's load and the 20-minute aim is met only in
-run V4. The longest bench is the logic bench (357 s, one run at tt).
-Of the benches that run at every corner, the stability bench takes 77 to
-107 s a corner and the one-pass trim bench 47 to 61 s a corner.
+In run V7 `make test` took 728 s on 8 cores and the whole `.ci/run` about
+13 minutes. The three configurations ran side by side:
+signoff/vantune.toml on five cores in 713 s (538 s of rows and 174 s of
+faults), signoff/crossings.toml on three in about 630 s (622 s of rows)
+and signoff/opamp.toml in 37 s. The longest single bench was the stability
+bench at sf, 1.98 V, -40 °C with high R and C (207 s). The trim bench took
+143 to 168 s a corner and the logic bench 127 s, its 200 draws split over
+eight worker processes. Run V5 started the three configurations on every
+core each, and three stability runs of about 2.7 GB each were ended by the
+kernel for want of memory, so each configuration now has its own share of
+the cores. Run V6 failed at the flow bench, because the parallel make's job
+flags reached the stock flow, whose steps are not safe to run in parallel.
+flow/run.sh now drops them.
 
 ### 4.2 Specification rows
 
-All figures in the next table come from run V4, `signoff run
+All figures in the next table come from run V7, `signoff run
 signoff/vantune.toml`. Both op-amps are the extracted layout (capacitance
 only) and the other blocks are schematic with estimated wire loads. Each
 figure is the worst over the four corners: tt (1.8 V, 27 °C), ss_cold
 (1.62 V, -40 °C, R and C high), ss_hot (1.62 V, 125 °C, R and C high) and
 ff_cold (1.98 V, -40 °C, R and C low). signoff labels every row of this
 configuration "met on the schematic"; the run folder's cells.spice names
-the op-amp as extracted by Magic.
+the op-amp as extracted by Magic. The normal-mode figures of the trim and
+offset benches are the worst of the test bus floating, held at 0 V and
+held at VDD.
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4473 MHz | ss_cold | extracted op-amps, V4 |
-| trim_done | 1 | 1 | all | extracted op-amps, V4 |
-| trim_in_range (out_of_range) | 0 | 0 | all | extracted op-amps, V4 |
-| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.6008 MHz | tt | extracted op-amps, V4 |
-| peak_000 | ≤ 0.5 dB | 0.149 dB | ff_cold | extracted op-amps, V4 |
-| peak_111 | ≤ 0.5 dB | 0.033 dB | ff_cold | extracted op-amps, V4 |
-| thd, searched code | ≤ -60 dB | -78.4 dB | ss_cold | extracted op-amps, V4 |
-| thd_stretch, tt only | ≤ -70 dB | -112.6 dB | tt | extracted op-amps, V4 |
-| pm_oa1_dm_000 / _111 | ≥ 55° | 72.4° / 71.4° | ff_cold | extracted op-amps, V4 |
-| pm_oa1_cm_000 / _111 | ≥ 55° | 102.3° / 101.0° | ss_hot | extracted op-amps, V4 |
-| pm_oa2_dm_000 / _111 | ≥ 55° | 64.9° / 62.0° | ff_cold | extracted op-amps, V4 |
-| pm_oa2_cm_000 / _111 | ≥ 55° | 95.9° / 98.1° | ss_hot | extracted op-amps, V4 |
-| startup, after a 0 V supply ramp | ≤ 20 µs | 0.54 µs | ss_cold | extracted op-amps, V4 |
-| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 6.84 mV | ss_hot | extracted op-amps, V4 |
-| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.471 mA | ff_cold | extracted op-amps, V4 |
-| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 83.0 µVrms | tt | extracted op-amps, V4 |
-| model_f3db, model against transistors over the eight codes | ≤ 3% | 0.48% | ss_cold | model and extracted op-amps, V4 |
-| flow_violations, routing and antenna | 0 | 0 | no corner | flow, V4 |
-| flow_period | ≤ 20 ns | 20 ns | no corner | flow, V4 |
-| flow_derate, early and late | ≥ 5% | 5% | no corner | flow, V4 |
-| setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V4 |
-| hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V4 |
-| logic_bench, failed checks of the search bench around the model | 0 | 0 of 670 | tt | model and RTL, V4 |
-| logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, V4 |
+| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4472 MHz | ss_cold | extracted op-amps, V7 |
+| trim_done | 1 | 1 | all | extracted op-amps, V7 |
+| trim_in_range (out_of_range) | 0 | 0 | all | extracted op-amps, V7 |
+| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.6007 MHz | tt | extracted op-amps, V7 |
+| peak_000 | ≤ 0.5 dB | 0.149 dB | ff_cold | extracted op-amps, V7 |
+| peak_111 | ≤ 0.5 dB | 0.033 dB | ff_cold | extracted op-amps, V7 |
+| thd, searched code | ≤ -60 dB | -78.4 dB | ss_cold | extracted op-amps, V7 |
+| thd_stretch, tt only | ≤ -70 dB | -112.6 dB | tt | extracted op-amps, V7 |
+| pm_oa1_dm_000 / _111 | ≥ 55° | 72.4° / 71.4° | ff_cold | extracted op-amps, V7 |
+| pm_oa1_cm_000 / _111 | ≥ 55° | 102.3° / 101.0° | ss_hot | extracted op-amps, V7 |
+| pm_oa2_dm_000 / _111 | ≥ 55° | 64.9° / 61.9° | ff_cold | extracted op-amps, V7 |
+| pm_oa2_cm_000 / _111 | ≥ 55° | 95.9° / 98.1° | ss_hot | extracted op-amps, V7 |
+| startup, after a 0 V supply ramp | ≤ 20 µs | 0.54 µs | ss_cold | extracted op-amps, V7 |
+| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 6.63 mV | ss_hot | extracted op-amps, V7 |
+| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.471 mA | ff_cold | extracted op-amps, V7 |
+| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 83.0 µVrms | tt | extracted op-amps, V7 |
+| model_f3db, model against transistors over the eight codes | ≤ 3% | 0.48% | ss_cold | model and extracted op-amps, V7 |
+| flow_violations, routing and antenna | 0 | 0 | no corner | flow, V7 |
+| flow_period | ≤ 20 ns | 20 ns | no corner | flow, V7 |
+| flow_derate, early and late | ≥ 5% | 5% | no corner | flow, V7 |
+| setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V7 |
+| hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V7 |
+| logic_bench, failed checks of the search bench around the model | 0 | 0 of 669 | tt | model and RTL, V7 |
+| logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, V7 |
 
 The project holds some figures of its own, listed in the next table (run
-V4).
+V7).
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| cm_error, output common mode of both op-amps against VDD/2 | ≤ 25 mV | 7.6 mV | ss_cold | extracted op-amps, V4 |
-| gm_oa1_dm_000 / _111, gain margin | ≥ 10 dB | 17.3 / 13.5 dB | ss_cold | extracted op-amps, V4 |
-| gm_oa1_cm_000 / _111 | ≥ 10 dB | 23.2 / 22.7 dB | ss_hot | extracted op-amps, V4 |
-| gm_oa2_dm_000 / _111 | ≥ 10 dB | 13.6 / 12.1 dB | ss_cold | extracted op-amps, V4 |
-| gm_oa2_cm_000 / _111 | ≥ 10 dB | 22.0 / 21.6 dB | ss_hot | extracted op-amps, V4 |
-| reach_111, corner at code 111 | ≤ 1.707 MHz | 1.663 MHz | ff_cold | extracted op-amps, V4 |
-| reach_000, corner at code 000 | ≥ 1.483 MHz | 1.987 MHz | ss_hot | extracted op-amps, V4 |
-| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7062 / 0.7083 | ss_hot / ff_cold | schematic, V4 |
-| summing_node_000, first op-amp input at code 000 | ≤ 5.6 pF | 5.14 pF | ff_cold | schematic, V4 |
-| startup_latched, start from the latched state | ≤ 20 µs | 1.44 µs | ss_cold | extracted op-amps, V4 |
-| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.089% | ss_hot | extracted op-amps, V4 |
-| trim_reload, code after reset and reload | 1 | 1 | all | extracted op-amps, V4 |
-| logic_smoke, failed checks of the logic smoke bench | 0 | 0 | no corner | RTL, V4 |
-| ol_gain, op-amp alone into 10 kΩ and 10 pF (signoff/opamp.toml) | ≥ 55 dB | 59.2 dB | ss_hot | extracted, V4 |
-| banks_gain, op-amp into its banks at code 000 (signoff/opamp.toml) | ≥ 50 dB | 54.2 dB | ss_hot | extracted, V4 |
-| model_code_match, search code from model and transistor corners | 1 | 1 | all | model, V4 |
-| model_step_min / _max, corner step of one count in the model | ≥ 5% / ≤ 22% | 7.53% / 15.32% | ss_cold / ff_cold | model, V4 |
+| cm_error, output common mode of both op-amps against VDD/2 | ≤ 25 mV | 7.6 mV | ss_cold | extracted op-amps, V7 |
+| gm_oa1_dm_000 / _111, gain margin | ≥ 10 dB | 17.3 / 13.5 dB | ss_cold | extracted op-amps, V7 |
+| gm_oa1_cm_000 / _111 | ≥ 10 dB | 23.2 / 22.7 dB | ss_hot | extracted op-amps, V7 |
+| gm_oa2_dm_000 / _111 | ≥ 10 dB | 13.7 / 12.1 dB | ss_cold | extracted op-amps, V7 |
+| gm_oa2_cm_000 / _111 | ≥ 10 dB | 22.0 / 21.6 dB | ss_hot | extracted op-amps, V7 |
+| reach_111, corner at code 111 | ≤ 1.707 MHz | 1.663 MHz | ff_cold | extracted op-amps, V7 |
+| reach_000, corner at code 000 | ≥ 1.483 MHz | 1.987 MHz | ss_hot | extracted op-amps, V7 |
+| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7063 / 0.7083 | ss_hot / ff_cold | schematic, V7 |
+| summing_node_000, first op-amp input at code 000 | ≤ 5.6 pF | 5.14 pF | ff_cold | schematic, V7 |
+| startup_latched, start from the latched state | ≤ 20 µs | 0.57 µs | ss_hot | extracted op-amps, V7 |
+| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.086% | ss_hot | extracted op-amps, V7 |
+| trim_reload, code after reset and reload | 1 | 1 | all | extracted op-amps, V7 |
+| kick_settle, sampler closed onto capacitors reset to VCM, time to 0.88 mV | ≤ 100 ns | 19.5 ns | ss_hot | extracted op-amps, V7 |
+| logic_smoke, failed checks of the logic smoke bench | 0 | 0 | no corner | RTL, V7 |
+| ol_gain, op-amp alone into 10 kΩ and 10 pF (signoff/opamp.toml) | ≥ 55 dB | 59.2 dB | ss_hot | extracted, V7 |
+| banks_gain, op-amp into its banks at code 000 (signoff/opamp.toml) | ≥ 50 dB | 54.2 dB | ss_hot | extracted, V7 |
+| model_code_match, search code from model and transistor corners | 1 | 1 | all | model, V7 |
+| model_step_min / _max, corner step of one count in the model | ≥ 5% / ≤ 21.9% | 7.53% / 15.32% | ss_cold / ff_cold | model, V7 |
 
 The search lands at code 100, 011, 010 and 111 at tt, ss_cold, ss_hot and
 ff_cold. The response at codes 000, 100 and 111 is plotted in
 doc/figures/ac_response.png (doc/plot_response.py, from the ac sweeps of
-run V4). The noise is an estimate from .noise, because ngspice has no
-periodic noise analysis.
+run V4, whose ac figures run V7 repeats). The noise is an estimate from
+.noise, because ngspice has no periodic noise analysis.
 
 Four planted faults are patches that signoff applies to a copy, each listed
-in the next table with what catches it in run V4.
+in the next table with what catches it in run V7.
 
 | Fault | Patch | Configuration | Caught by |
 |-------|-------|---------------|-----------|
 | damping-bank unit drawn at the loop unit's length | tests/faults/damping_unit_slip.patch | signoff/vantune.toml | row bank_ratio_high |
 | loop bank's bit-1 and bit-2 gate lines exchanged | tests/faults/loop_bank_bits_swapped.patch | signoff/vantune.toml | row model_step_min, through the model |
-| strobe directions exchanged in trim_search | tests/faults/strobe_direction_swapped.patch | signoff/vantune.toml | row logic_bench |
+| strobe directions exchanged in trim_search | tests/faults/strobe_direction_swapped.patch | signoff/vantune.toml | row logic_smoke |
 | input-pair row drawn with its gates exchanged | tests/faults/pair_row_gates_swapped.patch | signoff/opamp.toml | LVS |
 
 ### 4.3 Model against the transistors
@@ -255,12 +271,12 @@ loads of spice/network.sp. The corner meter is tested on a first-order
 response with a 300 kHz corner and a second-order one with Q = 2
 (tests/test_corner_meter.py).
 
-The next table gives the model and transistor corners of run V4 at three
+The next table gives the model and transistor corners of run V7 at three
 of the eight codes.
 
 | Code | tt model / transistors | ss_cold | ss_hot | ff_cold |
 |------|------------------------|---------|--------|---------|
-| 000 | 2.7012 / 2.6993 MHz | 2.0975 / 2.0875 | 1.9889 / 1.9871 | 3.6759 / 3.6737 |
+| 000 | 2.7012 / 2.6993 MHz | 2.0975 / 2.0875 | 1.9889 / 1.9872 | 3.6760 / 3.6737 |
 | 100 | 1.6015 / 1.6006 MHz | 1.2782 / 1.2753 | 1.1893 / 1.1885 | 2.1677 / 2.1663 |
 | 111 | 1.2330 / 1.2327 MHz | 1.0007 / 1.0005 | 0.9212 / 0.9205 | 1.6638 / 1.6632 |
 
@@ -283,10 +299,15 @@ sequences are a reset in a search, leaving and re-entering test mode, a
 held strobe, both strobes together, strobes at the two-clock minimum,
 out_of_range at both ends with parameters outside the reach, and code_load
 outside test mode at minimum timing, and code_load ignored in test mode.
-Run V4 gave 0 failures in 670 checks, a model trim yield of 100% over the
-200 draws, and no unknown output in 2307 reset checks. Run Y1 (`make
-yield`, 1000 draws at tt on the string-bank parameters) gave 100%, and was
-not repeated on the binary banks.
+Run V7 gave 0 failures in 669 checks, a model trim yield of 100% over
+the 200 draws, and no unknown output in 2307 reset checks.
+
+Run Y2 (`make yield`, 1000 draws at tt) gave a model trim yield of 100%
+with 0 failures in 3090 checks. The untrimmed corner at code 100 has a mean
+of 1.6059 MHz and a σ of 72.9 kHz (4.54%), from 1.3445 to 1.8704 MHz.
+The search lands 975 draws at code 100, 16 at 101 and 9 at 011, and every
+trimmed corner lies between 1.4419 and 1.7560 MHz. doc/figures/yield.png
+plots the draws (doc/plot_yield.py).
 
 ### 4.4 Crossing corners
 
@@ -313,14 +334,30 @@ next table.
 | cm_error | ≤ 25 mV | 14.5 mV | fs_hot_rclow_1v98 |
 | startup | ≤ 20 µs | 0.58 µs | sf_cold_rchigh |
 
-Every crossing where an earlier design missed a row is a corner of
-signoff/crossings.toml, which CI runs with the benches ac, stb, cm, startup
-and trim: fs_hot_rclow, ff_hot_rchigh, ss_hot_rclow, ss_cold_rclow and
-sf_hot_rclow from earlier work, ff_hot_rclow_1v98 (second op-amp margin
-with the weak ADC switch), sf_cold_rchigh_1v98 (gain margin 9.6 dB, before
-the nulling resistor went to 540 Ω) and sf_cold_rchigh (trimmed corner
-1.4395 MHz, before code 100 moved to 1.604 MHz). doc/failures.rst gives
-each case.
+Run X3 was made before the test-bus PMOS became standard-Vt and before
+the tester guarded its window, and was not repeated. Every crossing where
+an earlier design missed a row is a corner of signoff/crossings.toml, which
+CI runs with the benches ac, stb, cm, startup and trim: fs_hot_rclow,
+ff_hot_rchigh, ss_hot_rclow, ss_cold_rclow and sf_hot_rclow from earlier
+work, ff_hot_rclow_1v98 (second op-amp margin with the weak ADC switch),
+sf_cold_rchigh_1v98 (gain margin 9.6 dB, before the nulling resistor went
+to 540 Ω), sf_cold_rchigh (trimmed corner 1.4395 MHz, before code 100
+moved to 1.604 MHz) and sf_m32c_rchigh (sf, 1.62 V, -32 °C with high R
+and C, where the trimmed corner fell under 1.44 MHz before the tester
+guarded its window). doc/failures.rst gives each case. No row of that
+configuration reads THD, so its trim bench leaves out the distortion runs.
+The next table gives the worst of its trim figures in run V7.
+
+| Figure | Limit | Worst at a kept crossing | Crossing |
+|--------|-------|--------------------------|----------|
+| trim_f3db | 1.44 to 1.76 MHz | 1.4427 / 1.6945 MHz | sf_cold_rchigh / ss_cold_rclow |
+| trim_mode_diff | ≤ 0.1% | 0.0953% | ss_hot_rclow |
+| trim_done / trim_in_range | 1 / 0 | 1 / 0 | all nine |
+| pm_oa2_dm_111 | ≥ 55° | 57.5° | fs_hot_rclow |
+| gm_oa2_dm_111 | ≥ 10 dB | 10.7 dB | sf_cold_rchigh_1v98 |
+
+At sf_m32c_rchigh code 011 reads 1.4403 MHz on the test bus, under the
+tester's 1.4415 MHz, so the search goes on to code 010 at 1.6138 MHz.
 
 ### 4.5 Distortion against amplitude and summing-node load
 
@@ -336,7 +373,7 @@ the figures.
 
 The banks' gates load the first op-amp's inputs. The bank bench measures
 one summing node (input, feedback and damping banks and the 20 fF wire
-estimate) as Im(Y)/ω at 1 MHz, with the results below (run V4).
+estimate) as Im(Y)/ω at 1 MHz, with the results below (run V7).
 
 | Code | tt | ss_cold | ss_hot | ff_cold |
 |------|----|---------|--------|---------|
@@ -346,15 +383,22 @@ estimate) as Im(Y)/ω at 1 MHz, with the results below (run V4).
 
 ### 4.6 Offset over 300 seeds
 
-Run M1 (`make offset300`, 300 fixed seeds, string-bank circuit) gave an
-output offset of 0.17 mV mean and 2.46 mV σ at tt (|mean| + 3σ of
-7.56 mV), and 0.18 mV and 2.55 mV at ss_cold (7.82 mV). The op-amps' input
-pair and loads are unchanged since, and the 30-seed row of run V4 reads
-6.84 mV at worst (ss_hot). M1 was not repeated.
+Run M2 (`make offset300`, 300 fixed seeds on the binary banks, each seed
+the worst of the three test-bus states) gave the output offsets in the
+next table.
+
+| Corner | Mean | σ | \|mean\| + 3σ |
+|--------|------|---|---------------|
+| tt | -0.01 mV | 2.20 mV | 6.62 mV |
+| ss_cold | -0.01 mV | 2.27 mV | 6.83 mV |
+
+The test bus moved no seed's offset by more than 3.5 µV at either corner.
+Run M1, on the string banks, had given 7.56 and 7.82 mV.
 
 ### 4.7 Held-code drift
 
-Run DR2 (`make drift`) trims at 27 °C and 1.8 V with the whole tester
+Run DR2 (`make drift`, made before the test-bus PMOS became standard-Vt
+and not repeated) trims at 27 °C and 1.8 V with the whole tester
 search, holds the code and measures the normal-mode corner at the other
 conditions. The next table gives the drift from the corner at the trim
 condition.
@@ -374,13 +418,59 @@ plots the table (doc/plot_drift.py).
 
 ### 4.8 Tester that holds its strobe
 
-Run H2 (`make holding`) trims at ff_cold with a tester that leaves too_high
+Run H3 (`make holding`) trims at ff_cold with a tester that leaves too_high
 high when the next step needs it again. The first strobe steps the code from
 100 (2.167 MHz) to 101 (1.981 MHz). No further rising edge reaches the
 logic, so the code stays at 101 with done clear until the tester's limit of
 nine strobes, and the filter ends outside the window. This is the specified
 behaviour of a held strobe, so the tester must release each strobe before
-its next measurement (section 3.2).
+its next measurement (section 3.2). The bench reads the code, done and
+out_of_range after every strobe and finds each as the search rules give it.
+
+### 4.9 Test bus in normal mode
+
+The analog test bus is shared on the microcontroller, so the trim and
+offset benches run the filter in normal mode with the bus floating, and
+with every line held at 0 V and at VDD through 100 Ω by another block. The
+normal-mode corner, THD and offset rows take the worst of the three, and
+trim_mode_diff compares the test-mode reading with the normal-mode corner
+in all six states of the bus and the ADC sampler. In run V7 the bus state
+moved the normal-mode corner by under 0.0001% over the four corners and
+the nine kept crossings (figure trim.bus_shift_pct).
+
+With lvt bus gates the off PMOS of a line held at VDD leaked about 20 µA
+at fs, 1.62 V, 125 °C with low R and C (an operating point of run V5's
+deck), which moved the corner by 0.04% and trim_mode_diff to 0.126% (run
+V5). The bus PMOS is therefore standard-Vt, and the lvt NMOS is 30 µm wide
+so that the gate stays under 500 Ω at VDD/2 at ss, 1.62 V, -40 °C.
+
+### 4.10 ADC drive
+
+The filter drives a 10-bit ADC at 5 MS/s, whose tracking phase is 100 ns.
+The kick bench finds the code by the trim bench's own search at each
+corner, sets the output to 0.5 V differential and closes the sampler by a
+kit clock inverter pair onto its 2 pF capacitors. The capacitors start
+either reset to VCM, as an ADC that resets them after each conversion
+leaves them, or at 0 V and VDD, the worst charge an ADC can leave against
+that output. Row kick_settle holds the first case within 0.88 mV (half an
+LSB of a 1.8 V differential full scale) of its final value 100 ns after
+the sampler closes. The next table gives the time after the close from
+which the differential voltage on the capacitors stays within each band,
+and the same for the common mode at 0.88 mV (run V7).
+
+| Corner | Code | Reset to VCM: 0.88 / 0.44 / 0.22 mV | Common mode | From the rails: 0.88 / 0.44 / 0.22 mV | Common mode |
+|--------|------|--------------------------------------|-------------|----------------------------------------|-------------|
+| tt | 100 | 19.2 / 21.2 / 22.4 ns | 20.3 ns | 58.2 / 329.7 / 410.6 ns | 149.1 ns |
+| ss_cold | 011 | 16.0 / 17.0 / 17.8 ns | 10.6 ns | 62.4 / 92.7 / 424.8 ns | 185.8 ns |
+| ss_hot | 010 | 19.5 / 26.3 / 29.1 ns | 9.1 ns | 51.3 / 345.2 / 430.3 ns | 136.6 ns |
+| ff_cold | 111 | 14.4 / 15.3 / 15.9 ns | 20.4 ns | 81.6 / 344.3 / 420.1 ns | 135.7 ns |
+
+With the capacitors reset to VCM the charge settles through the sampler
+and the output stage in under 30 ns. From the rails the error crosses the
+0.88 mV band within 82 ns, and the last part returns through the loop at
+the filter's own response, which overshoots by 0.43 to 0.66 mV 226 to
+265 ns after the close. An ADC that leaves its capacitors at the rails
+therefore needs a tracking phase of about 430 ns for 0.22 mV.
 
 ## 5 Op-amp layout
 
@@ -408,7 +498,7 @@ dummies for LVS. The row ol_gain loads the op-amp with 10 kΩ and 10 pF per
 side, a characterisation load. The row banks_gain loads it as the first
 op-amp is loaded in the filter: the integrating MIM, the damping bank and
 the integrating bank at code 000, with their far ends at VDD/2. The next
-table gives both (run V4).
+table gives both (run V7).
 
 | Corner | ol_gain | banks_gain (code 000) | Unity gain into the banks |
 |--------|---------|-----------------------|---------------------------|
@@ -430,11 +520,16 @@ make test
 ```
 
 The trim bench prints the searched and reloaded codes as three bits (100),
-the pins after every strobe, the test-mode and normal-mode corners, the
-flags and THD. An unknown corner name fails at once with the list of known
-ones. `make test` builds the co-simulation image and the op-amp layout,
+the pins after every strobe, the test-mode corner, the normal-mode corners
+in every state of the ADC sampler and the test bus, the flags and THD. An
+unknown corner name fails at once with the list of known ones. Both
+commands run from a checkout at any path (run C1 used a folder whose name
+holds capitals, which ngspice's d_cosim model would otherwise lowercase). `make test` builds the co-simulation image and the op-amp layout,
 synthesises the logic, runs the Python tests and `signoff run` on every
-configuration in signoff/, then prints the pending list.
+configuration in signoff/, then prints the pending list. The three
+configurations run side by side, the filter's on five of every eight cores
+and its crossings' on the rest, so that no more simulators run at once than
+there are cores.
 
 ```
 make model CORNER=ss_cold   # model against the transistors at one corner
@@ -445,14 +540,14 @@ The runs below are too long for CI. Their results are recorded in
 section 4.
 
 ```
-make crossings              # every short bench at the seventeen crossings
+make crossings              # every short bench at the eighteen crossings
 make thd                    # THD at 1.0, 1.5 and 2.0 Vppd at ss_cold, searched code
 make offset300              # offset bench, 300 seeds at tt and ss_cold
 make drift                  # held-code drift at tt, ss and ff
 make holding                # trim at ff_cold with a strobe-holding tester
 make yield                  # model search over 1000 draws, doc/figures/yield.png
 make layout-plot            # doc/figures/opamp_layout.png, needs $PYTHON_EXE with klayout
-make plots RUN="run V4"     # the figures of doc/figures but the layout, installs matplotlib
+make plots RUN="run V7"     # the figures of doc/figures but the layout, installs matplotlib
 ```
 
 ## 7 Tools
@@ -477,27 +572,28 @@ image is missing. The Makefile stops at once if PDK_ROOT is unset, and
 ## 8 Open items
 
 signoff/pending is empty: every row of the specification and every own row
-is met at the four corners and at the kept crossings, and every row run at
-the seventeen crossings is met there (run X3).
+is met at the four corners and at the kept crossings (run V7). The
+seventeen crossings of run X3 were not run again after the test-bus PMOS
+became standard-Vt and the tester guarded its window.
 
 Some margins are thin and are listed here because a later change can take
-them. The second op-amp's differential margin at code 111 is 57.5° at fs,
-1.62 V, 125 °C with low R and C, its gain margin 10.7 dB at sf, 1.98 V,
--40 °C with high R and C, and the test-mode corner 0.099% above the
-normal-mode corner at ss, 1.62 V, 125 °C with low R and C. At the slow
-passive corners the search lands on code 011 near the window's lower edge
-(1.4473 MHz at ss_cold, 1.4427 MHz at sf, -40 °C with high R and C), and
-code 111 reaches 1.6946 MHz against the 1.707 MHz of reach_111 at ss,
--40 °C with low R and C.
+them. The second op-amp's differential margin at code 111 is
+57.5° at fs, 1.62 V, 125 °C with low R and C, and its gain margin 10.7 dB
+at sf, 1.98 V, -40 °C with high R and C. The test-mode corner lies 0.095%
+from the normal-mode corner at ss, 1.62 V, 125 °C with low R and C, against
+the 0.1% by which the tester guards its window. At the slow passive corners
+the search lands on code 011 near the window's lower edge (1.4472 MHz at
+ss_cold, 1.4427 MHz at sf, -40 °C with high R and C), and code 111 reaches
+1.6946 MHz against the 1.707 MHz of reach_111 at ss, -40 °C with low R and
+C (all run V7).
 
 The op-amp's unity-gain frequency at ss_hot is 36.3 MHz into the
-characterisation load and 33.9 MHz into its banks at code 000 (run V4),
+characterisation load and 33.9 MHz into its banks at code 000 (run V7),
 under the 42 MHz that the plan budgets. Every row that depends on it is
 met, and the margin and test-mode rows leave no room to raise it with the
 compensation alone.
 
-The yield figure (doc/figures/yield.png) was made from the string-bank
-parameters (run Y1) and was not regenerated. The search trace at ss_cold
+The search trace at ss_cold
 and ff_cold, the THD spectrum at the worst corner and the loop gain of the first op-amp's
 differential loop are not plotted yet. The banks, the damping banks, the
 test bus and the bias tree are not drawn yet, and the third-order version
