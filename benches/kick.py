@@ -61,26 +61,17 @@ def source(difference: float) -> str:
     return f"vsp sp 0 {VCM + difference / 2}\nvsn sn 0 {VCM - difference / 2}"
 
 
-def clocked(text: str) -> str:
-    """Replace the bench's fixed sampler gate sources by a kit clock driver.
+def sampler_clock() -> str:
+    """Sampler gates driven from a clock edge through two kit inverters.
 
-    The edge reaches the gates through two kit inverters, so the switch sees
-    a real driver and its own charge injection. The gate lines are matched by
-    name, and a bench that lacks them fails here.
+    The switch then sees a real driver and its own charge injection.
     """
-    lines = text.splitlines()
-    kept = [line for line in lines if line.split()[:1] not in (["vadc"], ["vadcn"])]
-    if len(lines) - len(kept) != 2:
-        raise RuntimeError("the bench does not hold exactly the two sampler gate sources")
     close = f"{CLOSE_NS}n"
     rise = f"{CLOSE_NS + CLOCK_EDGE_NS}n"
-    driver = f"""
-* sampler clock through kit inverters, adc_gn falls first
+    return f"""* sampler clock through kit inverters, adc_gn falls first
 vck   ck 0 pwl(0 0 {close} 0 {rise} {VDD})
 xckn  ck     0 0 vdd vdd adc_gn sky130_fd_sc_hd__clkinv_4
-xck   adc_gn 0 0 vdd vdd adc_g  sky130_fd_sc_hd__clkinv_4
-"""
-    return "\n".join(kept) + driver
+xck   adc_gn 0 0 vdd vdd adc_g  sky130_fd_sc_hd__clkinv_4"""
 
 
 # ----------------------------------------------------------------------------
@@ -133,7 +124,7 @@ def kick(name: str, words: str, code: int, drive: float,
          start_p: float, start_n: float) -> dict:
     stop = CLOSE_NS + RECORD_NS
     text = f"""kick {name}: sampler closed onto capacitors {words}, code {code:03b}
-{clocked(bench(dc_code(code), "vtm tm 0 0", adc_on=False, source=source(drive)))}
+{bench(dc_code(code), "vtm tm 0 0", adc_on=False, source=source(drive), sampler=sampler_clock())}
 .ic v({CAP_P})={start_p} v({CAP_N})={start_n}
 .options {OPTIONS}
 .save v({CAP_P}) v({CAP_N}) v(outp) v(outn) v(adc_g) v(adc_gn)

@@ -62,10 +62,16 @@ def bus_lines(bus: str, vdd: float) -> str:
 
 
 def bench(code_lines: str, test_mode: str, adc_on: bool, source: str,
-          vdd: float = VDD, header: str = HEADER, bus: str = "float") -> str:
-    """Filter, supply and the bench surroundings."""
-    adc_gate = f"{vdd}" if adc_on else "0"
-    adc_gate_n = "0" if adc_on else f"{vdd}"
+          vdd: float = VDD, header: str = HEADER, bus: str = "float",
+          sampler: str | None = None) -> str:
+    """Filter, supply and the bench surroundings.
+
+    The ADC sampler's gates sit at a fixed level, or follow the lines given
+    as sampler, which drive adc_g and adc_gn.
+    """
+    if sampler is None:
+        sampler = (f"vadc  adc_g  0 {vdd if adc_on else 0}\n"
+                   f"vadcn adc_gn 0 {0 if adc_on else vdd}")
     return f"""
 .include {header}
 .include {NETLIST}
@@ -77,8 +83,7 @@ xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
 xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_g adc_gn vdd surround
 
 vdd   vdd 0 {vdd}
-vadc  adc_g  0 {adc_gate}
-vadcn adc_gn 0 {adc_gate_n}
+{sampler}
 {test_mode}
 {code_lines}
 {source}
