@@ -62,20 +62,23 @@ flow:
 
 # --------------------------------------------------------------- layout ---
 
-layout: build/layout/opamp.gds
+# One script a drawn block; paint.tcl holds the helpers they share.
+BLOCKS := $(patsubst layout/%.tcl,%,$(filter-out layout/paint.tcl,$(wildcard layout/*.tcl)))
 
-# The script prints its size and clash count last; no such line means it stopped.
-build/layout/opamp.gds: layout/opamp.tcl
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+# A script prints its size last; no such line means it stopped.
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(@D); rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/opamp.log 2>&1
-	@grep "^opamp:" build/layout/opamp.log || { grep -i error build/layout/opamp.log | head; rm -f $@; exit 1; }
-	@grep -q "^opamp:.* 0 metal3 clashes" build/layout/opamp.log || { rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep "^$*:" build/layout/$*.log || { grep -i error build/layout/$*.log | head; rm -f $@; exit 1; }
+	@! grep -q "^$*:.* [1-9][0-9]* metal3 clashes" build/layout/$*.log || { rm -f $@; exit 1; }
 
-# Datasheet figure of the drawn op-amp; $PYTHON_EXE must have KLayout's
+# Datasheet figures of the drawn blocks; $PYTHON_EXE must have KLayout's
 # Python module.
-layout-plot: build/layout/opamp.gds
+layout-plot: layout
 	@[ -n "$$PYTHON_EXE" ] || { echo "PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 2; }
-	$$PYTHON_EXE doc/plot_layout.py $< doc/figures/opamp_layout.png
+	for block in $(BLOCKS); do $$PYTHON_EXE doc/plot_layout.py build/layout/$$block.gds doc/figures/$${block}_layout.png || exit 1; done
 
 # ---------------------------------------------------------------- tests ---
 

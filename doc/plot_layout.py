@@ -1,7 +1,7 @@
 # ============================================================================
-# plot_layout.py                Datasheet figure of the op-amp layout
+# plot_layout.py                Datasheet figure of a drawn block
 # ============================================================================
-# Generator of doc/figures/opamp_layout.png from build/layout/opamp.gds, with
+# Generator of doc/figures/BLOCK_layout.png from build/layout/BLOCK.gds, with
 # the PDK's KLayout layer colours. Runs under $PYTHON_EXE, which has klayout.
 
 import os

@@ -53,17 +53,8 @@ set TAPH   0.5        ;# tap strip height
 set TAPGAP 0.35       ;# diffusion to tap strip
 
 # -------------------------------------------------------------- helpers ---
-drc off
-snap internal
-proc um {v} { return [format "%.3fum" $v] }
-proc rect {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-  paint $layer
-}
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-proc via12 {x y} { square m1 $x $y 0.19; square m2 $x $y 0.19; square via1 $x $y 0.13 }
-proc via23 {x y} { square m2 $x $y 0.25; square m3 $x $y 0.25; square via2 $x $y 0.16 }
-proc via34 {x y} { square m3 $x $y 0.3;  square m4 $x $y 0.3;  square via3 $x $y 0.18 }
+set CELL opamp
+source layout/paint.tcl
 
 # Every metal3 wire is kept with its net for the clash check at the end.
 proc metal3 {net x y1 y2} {
@@ -76,17 +67,6 @@ proc size {name i} { global SIZE; return [lindex $SIZE($name) $i] }
 proc finger {name} { return [expr {double([size $name 0]) / [size $name 2]}] }
 proc polycont {type} { return [expr {[string match *pfet* $type] ? 0.32 : 0.275}] }
 proc gatenets {gates} { set nets {}; foreach g $gates { if {$g ne "*" && $g ni $nets} { lappend nets $g } }; return $nets }
-
-# A cell of one device, drawn by the kit's own procedure and placed by its origin.
-proc devcell {name type params x y {orient 0}} {
-  load opamp_$name
-  box values 0 0 0 0
-  sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-  load opamp
-  box [um $x] [um $y] [um $x] [um $y]
-  if {$orient eq "0"} { getcell opamp_$name child 0 0 } else { getcell opamp_$name $orient child 0 0 }
-  identify $name
-}
 
 # -------------------------------------------------------------- fingers ---
 # A transistor lists the net of each diffusion strip (nf + 1) and of each
@@ -388,17 +368,6 @@ for {set r 0} {$r < $ROWCOUNT} {incr r} {
 }
 
 # ----------------------------------------------------------------- taps ---
-proc tap {rail x1 x2 y} {
-  global TAPH
-  set diff [expr {$rail eq "vdd" ? "nsubdiff" : "psubdiff"}]
-  set y2 [expr {$y + $TAPH}]
-  rect $diff $x1 $y $x2 $y2
-  rect ${diff}cont [expr {$x1 + 0.2}] [expr {$y + 0.165}] [expr {$x2 - 0.2}] [expr {$y2 - 0.165}]
-  rect li [expr {$x1 + 0.12}] [expr {$y + 0.085}] [expr {$x2 - 0.12}] [expr {$y2 - 0.085}]
-  rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.165}] [expr {$x2 - 0.2}] [expr {$y2 - 0.165}]
-  rect m1 [expr {$x1 + 0.12}] [expr {$y + 0.05}] [expr {$x2 - 0.12}] [expr {$y2 - 0.05}]
-}
-
 # Every transistor row has a strip below and above, so that no finger is
 # beyond latch-up reach of a tap; vss and vdd rise at the two sides.
 set RISERX(vss) [expr {$XMIN - 1.5}] ; set RISERX(vdd) [expr {$XMAX + 1.5}]
@@ -410,7 +379,7 @@ foreach rail {vss vdd} {
     if {[lindex $ROWS $r 0] eq "mos"} { lappend strips [expr {$ROWY($r) + $ROWH($r) - $TAPH - 0.1}] }
     foreach y0 $strips {
       set yc [expr {$y0 + $TAPH / 2.0}] ; lappend ys $yc
-      tap $rail [expr {$ROWX($r) - 0.3}] [expr {$ROWX2($r) + 0.3}] $y0
+      tap $rail [expr {$ROWX($r) - 0.3}] [expr {$ROWX2($r) + 0.3}] $y0 $TAPH
       rect m1 $RISERX($rail) [expr {$yc - 0.2}] [expr {$rail eq "vss" ? $ROWX($r) : $ROWX2($r)}] [expr {$yc + 0.2}]
       via12 $RISERX($rail) $yc ; via23 $RISERX($rail) $yc
     }
@@ -455,9 +424,7 @@ rect nwell [expr {[tcl::mathfunc::min {*}[lmap r $wells { set ROWX($r) }]] - 1.2
 # ---------------------------------------------------------------- ports ---
 foreach net {inp inn outp outn sensep sensen vcm ib vdd vss} {
   lassign $LABEL($net) layer x y
-  box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-  label $net c $layer
-  port make
+  pin $net $layer $x $y
 }
 
 # ---------------------------------------------------------------- check ---
@@ -472,10 +439,4 @@ foreach one $WIRES {
     }
   }
 }
-select top cell
-set bbox [box values] ; set unit [magic::i2u 1]
-puts [format "opamp: %.1f x %.1f um, %d metal3 clashes" [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $unit}] \
-                                                          [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $unit}] $clashes]
-file mkdir build/layout
-gds write build/layout/opamp.gds
-quit -noprompt
+finish ", $clashes metal3 clashes"
