@@ -169,6 +169,9 @@ plots:
 	$(PYTHON) doc/plot_response.py build/signoff/vantune/spec doc/figures/ac_response.png "$(RUN)"
 	$(PYTHON) doc/plot_model.py doc/figures "$(RUN)" build/signoff/vantune/spec
 	$(PYTHON) doc/plot_drift.py build/drift/spec doc/figures/drift.png "run DR1, extracted op-amp"
+	$(PYTHON) doc/plot_trace.py build/signoff/vantune/spec doc/figures/search_trace.png "$(RUN)"
+	$(PYTHON) doc/plot_thd.py build/signoff/vantune/spec doc/figures/thd_spectrum.png "$(RUN)"
+	$(PYTHON) doc/plot_loop.py build/signoff/vantune/spec doc/figures/loop_oa1_dm.png "$(RUN)"
 
 known-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

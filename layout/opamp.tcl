@@ -5,11 +5,13 @@
 
 # ---------------------------------------------------------------- sizes ---
 # As in spice/opamp.sp; w is the total width, split into nf equal fingers.
+# The tail is drawn as two halves either side of the lower pair row.
 set MOS {
         xbias     24     2      2
-        xtail     240    2      20
-        xsinkp    540    2      45
-        xsinkn    540    2      45
+        xtaila    120    2      10
+        xtailb    120    2      10
+        xsinkp    540    2      24
+        xsinkn    540    2      24
         xinp      120    3      12
         xinn      120    3      12
         xloadp    192    2      16
@@ -47,7 +49,8 @@ foreach {name w l}    $MIM { set SIZE($name) [list $w $l] }
 
 # --------------------------------------------------------- drawing rules ---
 set GAP    1.6        ;# between devices in a row
-set TRACK  1.2        ;# channel track pitch, metal2 0.6 wide
+set TRACK  0.8        ;# channel track pitch
+set TRACKW 0.3        ;# channel track width, metal2
 set RISER  1.2        ;# riser pitch, metal3 0.5 wide
 set TAPH   0.5        ;# tap strip height
 set TAPGAP 0.35       ;# diffusion to tap strip
@@ -135,46 +138,48 @@ proc gapof {name} { return [list gap [expr {[size $name 2] * ([size $name 1] + 0
 # ------------------------------------------------------------ floor plan ---
 # Rows from the bottom, each {kind rail channel entries}; a routing channel
 # follows the row when channel is 1. Matched halves sit left and right of
-# the centre line, the input pair and the loads in two rows each.
+# the centre line, the input pair and the loads in two rows each. The gap
+# that ends the top row keeps the lower load row on the centre line.
 set N  sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 set ROWS [list \
   [list mim - 1 [list [mim xccp zp outp] [mim xcsensep sensep sense] [mim xcdeg etails etailr] \
                       [mim xcsensen sensen sense] [mim xccn zn outn]]] \
-  [list res vss 0 [list [res xsensep sensep down sense down]]] \
-  [list res -   0 [list [gap 6] [res xsensen sense down sensen down]]] \
-  [list res -   1 [list [res xzp zp down midp up] [res xdeg etails up etailr up] [res xzn midn up zn down]]] \
+  [list res vss 0 [list [res xsensep sensep down sense down] [res xzp midp up zp down] [gap 1.0]]] \
+  [list res -   0 [list [res xzn zn down midn up] [res xsensen sense down sensen down]]] \
+  [list res -   1 [list [res xdeg etails up etailr up]]] \
   [list mos vss 1 [list \
       [mos xsinkp  $N  outp   ib    vss    {{outp up mid} {ib up mid}}] \
-      [mos xetails $N  etails ib    vss    {{etails down first} {etails up last} {ib up mid}}] \
-      [mos xbias   $N  ib     ib    vss    {{ib up mid} {ib up first g}}] \
-      [mos xtail   $N  tail   ib    vss    {{tail up mid} {ib up first}}] \
-      [mos xetailr $N  etailr ib    vss    {{etailr down last} {etailr up first} {ib up mid}}] \
       [mos xsinkn  $N  outn   ib    vss    {{outn up mid} {ib up mid}}]]] \
   [list mos vss 1 [list \
+      [mos xetails $N  etails ib    vss    {{etails down first} {ib up mid}}] \
       [mos xpullp  $N  midp   kick  vss    {{midp up first} {kick up {first -1.2}}}] \
       [mos xerrs   $NL cgate  sense etails {{cgate up last} {sense down first} {etails down last}}] \
       [pair xpair1 $NL {xinp inp midp} {xinn inn midn} tail 0 \
            {{midp up first} {midn up first} {tail up first} {inp up first} {inn up first} {tail down last}}] \
       [mos xerrr   $NL dump   vcm   etailr {{dump up last} {vcm up first} {etailr down first}}] \
-      [mos xpulln  $N  midn   kick  vss    {{midn up first} {kick up {first 1.2}}}]]] \
+      [mos xpulln  $N  midn   kick  vss    {{midn up first} {kick up {first 1.2}}}] \
+      [mos xetailr $N  etailr ib    vss    {{etailr down last} {ib up mid}}]]] \
   [list mos vss 1 [list \
+      [mos xbias   $N  ib     ib    vss    {{ib up mid} {ib up first g}}] \
+      [mos xtaila  $N  tail   ib    vss    {{tail up mid} {ib up first}}] \
       [mos xdetect $NL kick   sense vss    {{kick up first} {sense up {first -1.2}}}] \
       [pair xpair2 $NL {xinp inp midp} {xinn inn midn} tail 1 \
            {{midp down last} {midn down last} {tail down last} {inp down last} {inn down last}}] \
-      [gapof xdetect]]] \
+      [gapof xdetect] \
+      [mos xtailb  $N  tail   ib    vss    {{tail up mid} {ib up first}}] \
+      [gapof xbias]]] \
   [list mos vdd 1 [list \
       [mos xdrvp   $PL outp   midp  vdd    {{outp down mid} {midp up first}}] \
       [pair xload1 $PL {xloadp cgate midp} {xloadn cgate midn} vdd 0 {{midp up first} {midn up first} {cgate up first}}] \
       [mos xdrvn   $PL outn   midn  vdd    {{outn down mid} {midn up last}}]]] \
-  [list mos vdd 1 [list \
-      [mos xkickup $PL kick   dump  vdd    {{kick down first} {dump up first}}] \
-      [pair xload2 $PL {xloadp cgate midp} {xloadn cgate midn} vdd 1 {{midp down last} {midn down last} {cgate down last}}] \
-      [gapof xkickup]]] \
   [list mos vdd 0 [list \
       [pair1 xdiodes $PL {xcdiode cgate cgate} {xdump dump dump} vdd \
-           {{cgate down first} {cgate down first g} {dump down last} {dump down last g}}]]] \
+           {{cgate down first} {cgate down first g} {dump down last} {dump down last g}}] \
+      [pair xload2 $PL {xloadp cgate midp} {xloadn cgate midn} vdd 1 {{midp down last} {midn down last} {cgate down last}}] \
+      [mos xkickup $PL kick   dump  vdd    {{kick down first} {dump down first}}] \
+      [list gap [expr {(2 * [size xcdiode 2] + 2) * ([size xcdiode 1] + 0.29) - [size xkickup 2] * ([size xkickup 1] + 0.29) - $GAP}]]]] \
 ]
 
 # ---------------------------------------------------------- row extents ---
@@ -260,7 +265,7 @@ proc pick {xs how y} {
 
 # ---------------------------------------------------------- transistors ---
 proc draw_mos {r entry x0 ybottom} {
-  global RAIL TAPTOP
+  global RAIL TAPTOP TRACKW
   lassign $entry - name type w l strips gates exits
   set nf [llength $gates] ; set pitch [expr {$l + 0.29}]
   set cx [expr {$x0 + ($nf * $pitch + 0.29) / 2.0}]
@@ -288,7 +293,7 @@ proc draw_mos {r entry x0 ybottom} {
     for {set j 0} {$j <= $nf} {incr j} {
       if {[lindex $strips $j] eq $net} { lappend sx($net) $xs($j); via12 $xs($j) $ty($net) }
     }
-    rect m2 [expr {[lindex $sx($net) 0] - 0.25}] [expr {$ty($net) - 0.25}] [expr {[lindex $sx($net) end] + 0.25}] [expr {$ty($net) + 0.25}]
+    rect m2 [expr {[lindex $sx($net) 0] - 0.25}] [expr {$ty($net) - $TRACKW / 2.0}] [expr {[lindex $sx($net) end] + 0.25}] [expr {$ty($net) + $TRACKW / 2.0}]
   }
 
   # gates: one track per net above the contacts
@@ -301,7 +306,7 @@ proc draw_mos {r entry x0 ybottom} {
       rect m1 [expr {$xf - 0.19}] [expr {$ygate - 0.115}] [expr {$xf + 0.19}] $gy($net)
       via12 $xf $gy($net)
     }
-    rect m2 [expr {[lindex $gx($net) 0] - 0.3}] [expr {$gy($net) - 0.25}] [expr {[lindex $gx($net) end] + 0.3}] [expr {$gy($net) + 0.25}]
+    rect m2 [expr {[lindex $gx($net) 0] - 0.3}] [expr {$gy($net) - $TRACKW / 2.0}] [expr {[lindex $gx($net) end] + 0.3}] [expr {$gy($net) + $TRACKW / 2.0}]
     incr k
   }
 
@@ -363,8 +368,8 @@ for {set r 0} {$r < $ROWCOUNT} {incr r} {
       mim { draw_mim $r $entry $x $ybottom }
     }
     set x [expr {$x + [width $entry] + $GAP}]
+    if {[lindex $entry 0] ne "gap"} { set ROWX2($r) [expr {$x - $GAP}] }
   }
-  set ROWX2($r) [expr {$x - $GAP}]
 }
 
 # ----------------------------------------------------------------- taps ---
@@ -410,16 +415,19 @@ foreach net [lsort [array names USED]] {
 # ------------------------------------------------------ channel tracks ---
 foreach key [array names SPAN] {
   lassign [split $key ,] c net ; lassign $SPAN($key) a b
-  rect m2 [expr {$a - 1.0}] [expr {$TRACKY($c,$net) - 0.3}] [expr {$b + 0.3}] [expr {$TRACKY($c,$net) + 0.3}]
+  rect m2 [expr {$a - 1.0}] [expr {$TRACKY($c,$net) - $TRACKW / 2.0}] [expr {$b + 0.3}] [expr {$TRACKY($c,$net) + $TRACKW / 2.0}]
   if {![info exists LABEL($net)]} { set LABEL($net) [list m2 [expr {$a - 0.7}] $TRACKY($c,$net)] }
 }
 
 # ---------------------------------------------------------------- n-well ---
-set wells {}
-for {set r 0} {$r < $ROWCOUNT} {incr r} { if {$RAIL($r) eq "vdd"} { lappend wells $r } }
-rect nwell [expr {[tcl::mathfunc::min {*}[lmap r $wells { set ROWX($r) }]] - 1.2}] \
-           [expr {[tcl::mathfunc::min {*}[lmap r $wells { set ROWY($r) }]] - 0.4}] \
-           [expr {[tcl::mathfunc::max {*}[lmap r $wells { set ROWX2($r) }]] + 1.2}] [expr {$YTOP + 0.3}]
+# Each PMOS row gets its own well, up to the next row or the top, since
+# well area is most of the rail-to-rail capacitance. Taps and wells end at
+# a row's last device, short of a closing gap.
+for {set r 0} {$r < $ROWCOUNT} {incr r} {
+  if {$RAIL($r) ne "vdd"} continue
+  set top [expr {$r + 1 < $ROWCOUNT ? $ROWY([expr {$r + 1}]) : $YTOP + 0.3}]
+  rect nwell [expr {$ROWX($r) - 1.2}] [expr {$ROWY($r) - 0.4}] [expr {$ROWX2($r) + 1.2}] $top
+}
 
 # ---------------------------------------------------------------- ports ---
 foreach net {inp inn outp outn sensep sensen vcm ib vdd vss} {

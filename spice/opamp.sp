@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Bias mirrors
 * ----------------------------------------------------------------------------
-* Every NMOS mirror uses 12/2 um fingers, 10 uA each, so the low Vdsat keeps
-* the tails in saturation at ss and 125 C with the inputs at 0.81 V.
+* Every NMOS mirror runs 0.83 uA per um of 2 um long gate, so the low Vdsat
+* keeps the tails in saturation at ss and 125 C with the inputs at 0.81 V.
+* The sinks have 22.5 um fingers, against 12 um elsewhere, to fit their row.
 xbias    ib     ib     vss    vss  sky130_fd_pr__nfet_01v8     w=24   l=2    nf=2   ad=3.48  as=6.96  pd=24.58 ps=49.16  ; 20 uA reference diode
 xtail    tail   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=240  l=2    nf=20  ad=34.8  as=38.28 pd=245.8 ps=270.4  ; 200 uA, input pair gm for GBW and noise
-xsinkp   outp   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=45  ad=80.04 as=80.04 pd=565.3 ps=565.3  ; 450 uA, output impedance and load pole
-xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=45  ad=80.04 as=80.04 pd=565.3 ps=565.3  ; 450 uA, output impedance and load pole
+xsinkp   outp   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=24  ad=78.3  as=84.83 pd=547.0 ps=592.5  ; 450 uA, output impedance and load pole
+xsinkn   outn   ib     vss    vss  sky130_fd_pr__nfet_01v8     w=540  l=2    nf=24  ad=78.3  as=84.83 pd=547.0 ps=592.5  ; 450 uA, output impedance and load pole
 
 * ----------------------------------------------------------------------------
 * First stage
