@@ -6,8 +6,8 @@
 # ---------------------------------------------------------------- sizes ---
 # As in spice/bias_tree.sp. Every mirror device is split into four equal
 # fingers, so each row can be common-centroid and start and end on its rail.
-set NMOS_W   1.0        ;# xn0, xn1: 4 x 1 = 4
-set PMOS_W   3.0        ;# xp0, xp1, xp2: 4 x 3 = 12
+set NMOS_W   2.0        ;# xn0, xn1: 4 x 2 = 8
+set PMOS_W   6.0        ;# xp0, xp1, xp2: 4 x 6 = 24
 set MOS_L    2.0
 set RES_W    1.41
 set RES_L    80.0
@@ -53,8 +53,8 @@ set XIB1    37.5
 set XPD     33.0                             ;# pd rises from the NMOS row to the PMOS gates
 set YPIN    0.4
 set YBOTTOM 0.1                              ;# lowest end of the pin wires
-set YRESTAP 7.5                              ;# substrate strip under the divider
-set YRES    9.6                              ;# centre of the bottom dummy unit
+set YRESTAP 10.5                             ;# substrate strip under the divider
+set YRES    12.6                             ;# centre of the bottom dummy unit
 
 # metal2 tracks over each row's diffusion, from its bottom edge
 set NTRACK {pd 0.2 ibias 0.8}
