@@ -10,7 +10,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1200
+PIXELS_PER_UM = 6
+LARGEST = 1000
 MARGIN = 4.0
 
 
@@ -32,9 +33,10 @@ def main(gds: str, png: str) -> None:
 
     box = view.active_cellview().cell.dbbox().enlarged(MARGIN, MARGIN)
     view.zoom_box(box)
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
-    print(f"{png}: op-amp {box.width() - 2 * MARGIN:.1f} x {box.height() - 2 * MARGIN:.1f} um")
+    scale = min(PIXELS_PER_UM, LARGEST / max(box.width(), box.height()))
+    view.save_image(png, round(scale * box.width()), round(scale * box.height()))
+    name = os.path.basename(gds).removesuffix(".gds")
+    print(f"{png}: {name} {box.width() - 2 * MARGIN:.1f} x {box.height() - 2 * MARGIN:.1f} um")
 
 
 if __name__ == "__main__":
