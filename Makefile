@@ -74,6 +74,8 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@grep "^$*:" build/layout/$*.log || { grep -i error build/layout/$*.log | head; rm -f $@; exit 1; }
 	@! grep -q "^$*:.* [1-9][0-9]* metal3 clashes" build/layout/$*.log || { rm -f $@; exit 1; }
 
+build/layout/damping_bank.gds: layout/resistor_bank.tcl
+
 # Datasheet figures of the drawn blocks; $PYTHON_EXE must have KLayout's
 # Python module.
 layout-plot: layout
