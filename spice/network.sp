@@ -43,9 +43,9 @@ xc2n   vg2p outn sky130_fd_pr__cap_mim_m3_1 w=70.77 l=70.77
 xmux   inp inn outp outn test_mode atb0 atb1 atb2 atb3 vdd vss test_mux
 
 * estimated wire loads
-* Wiring between blocks, outside the drawn op-amp, whose own wiring the
-* extraction holds. Virtual grounds are short. The outputs and o1 cross the
-* bank array.
+* Wiring between blocks only, since every block is drawn and its own wiring
+* is in its extraction. Virtual grounds are short. The outputs and o1 cross
+* the bank array.
 cw1p vg1p vss 20f
 cw1n vg1n vss 20f
 cw2p vg2p vss 20f
