@@ -420,13 +420,12 @@ foreach key [array names SPAN] {
 }
 
 # ---------------------------------------------------------------- n-well ---
-# Each PMOS row gets its own well, up to the next row or the top, since
-# well area is most of the rail-to-rail capacitance. Taps and wells end at
-# a row's last device, short of a closing gap.
+# Each PMOS row gets its own well, which leaves out the channel above it,
+# since well area is most of the rail-to-rail capacitance. Taps and wells
+# end at a row's last device, short of a closing gap.
 for {set r 0} {$r < $ROWCOUNT} {incr r} {
   if {$RAIL($r) ne "vdd"} continue
-  set top [expr {$r + 1 < $ROWCOUNT ? $ROWY([expr {$r + 1}]) : $YTOP + 0.3}]
-  rect nwell [expr {$ROWX($r) - 1.2}] [expr {$ROWY($r) - 0.4}] [expr {$ROWX2($r) + 1.2}] $top
+  rect nwell [expr {$ROWX($r) - 1.2}] [expr {$ROWY($r) - 0.4}] [expr {$ROWX2($r) + 1.2}] [expr {$ROWY($r) + $ROWH($r) + 0.3}]
 }
 
 # ---------------------------------------------------------------- ports ---
