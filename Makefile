@@ -21,7 +21,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 endif
 
-.PHONY: install all cosim synth smoke flow model layout layout-plot pytest signoff test trim known-corner crossings offset300 drift holding thd yield plots clean
+.PHONY: install all cosim synth smoke flow model layout extract layout-plot pytest signoff test trim known-corner crossings offset300 drift holding thd yield plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -76,6 +76,17 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 
 build/layout/damping_bank.gds: layout/resistor_bank.tcl
 
+# The filter's benches simulate each block's extraction with its parallel
+# fingers merged into one device, as the schematic writes it, which halves
+# the transistors that ngspice evaluates. Each block's own configuration
+# matches the drawing to its schematic first.
+extract: $(BLOCKS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds spice/%.sp signoff/%.toml vantune/fingers.py
+	@mkdir -p $(@D); rm -f $@
+	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	$(PYTHON) -m vantune.fingers build/extracted/$*.spice $@
+
 # Datasheet figures of the drawn blocks; $PYTHON_EXE must have KLayout's
 # Python module.
 layout-plot: layout
@@ -102,7 +113,7 @@ SHARE_vantune   := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
 SHARE_crossings := $(shell echo $$(( $(CORES) > $(SHARE_vantune) ? $(CORES) - $(SHARE_vantune) : 1 )))
 SHARE_opamp     := 1
 
-signoff: install cosim layout
+signoff: install cosim extract
 	@mkdir -p build/logs
 	@$(MAKE) --no-print-directory -j $(words $(RUNS)) $(addprefix signoff-,$(RUNS))
 	@echo "pending items (signoff/pending):"; cat signoff/pending
@@ -116,38 +127,38 @@ test: all pytest signoff
 # ------------------------------------------------------------- main job ---
 
 # The corner is checked before anything is built.
-trim: known-corner install cosim layout
+trim: known-corner install cosim extract
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
 
 # Model against the transistors at one corner, as the model bench runs it.
-model: known-corner install layout
+model: known-corner install extract
 	signoff sim signoff/vantune.toml model --corner $(CORNER) --out build/model
 
 # ------------------------------------------------------- runs outside CI ---
 
 # Each short bench once at every crossing, kept or not. The log is kept
 # beside the run folder, which signoff empties first.
-crossings: install cosim layout
+crossings: install cosim extract
 	set -o pipefail; signoff sim sweeps/crossings.toml ac stb cm startup startup_latch bank offset trim \
 	  --corner $(CROSS) -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 
-offset300: install layout
+offset300: install extract
 	set -o pipefail; signoff sim signoff/vantune.toml offset --corner tt,ss_cold --samples 300 \
 	  -j $(JOBS) --out build/offset300 2>&1 | tee build/offset300.log
 
 # Trim at 27 C and 1.8 V at tt, ss and ff, then the held code at -40 C,
 # 125 C, 1.62 V and 1.98 V.
-drift: install cosim layout
+drift: install cosim extract
 	set -o pipefail; signoff sim sweeps/drift.toml drift --corner $(DRIFT) \
 	  -j $(JOBS) --out build/drift 2>&1 | tee build/drift.log
 
 # Trim at ff_cold with a tester that leaves a repeated strobe high.
-holding: install cosim layout
+holding: install cosim extract
 	set -o pipefail; signoff sim sweeps/holding.toml holding --corner ff_cold \
 	  --out build/holding 2>&1 | tee build/holding.log
 
 # THD at 1.0, 1.5 and 2.0 Vppd at ss_cold, at the code that the search finds.
-thd: install cosim layout
+thd: install cosim extract
 	set -o pipefail; signoff sim sweeps/thd.toml thd --corner ss_cold \
 	  --out build/thd 2>&1 | tee build/thd.log
 
@@ -157,7 +168,7 @@ thd: install cosim layout
 # needs matplotlib (make plots installs it).
 YIELD_RUN := build/yield/run/spec/logic/tt
 
-yield: install layout
+yield: install extract
 	signoff sim signoff/vantune.toml logic --corner tt --out build/yield/run
 	set -o pipefail; $(PYTHON) benches/logic.py --parameters $(YIELD_RUN)/model_parameters.txt \
 	  --draws 1000 --corners build/yield/corners.txt --out build/yield/draws | tee build/yield/yield.log
