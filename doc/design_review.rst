@@ -378,7 +378,10 @@ listed below with its fix and the bench that covers it.
      - medium
      - Gates at the virtual-ground end and short straps on one metal, with
        the drawn bank's summing-node figure read from its extraction first.
-     - Not built yet. The banks are not drawn yet.
+     - Row summing_node_000 on the drawn banks' extractions: 5.37 pF at
+       ff_cold in run V9, 0.17 to 0.23 pF above the schematic banks of run
+       V7. At code 000 the four summing nets of one drawn bank carry 59 fF
+       to other nets (signoff/resistor_bank.toml's extraction).
    * - R35
      - No bench closed the ADC sampler onto charged capacitors.
      - medium

@@ -8,10 +8,11 @@ a production tester trims each die by stepping the code through a test mode
 until the corner it reads on the analog test bus lies within 1.6 MHz ±10%.
 
 Every analog block is a transistor-level SPICE subcircuit on the sky130A PDK
-and the search logic is SystemVerilog. The op-amp is drawn in Magic, passes
-DRC and LVS, and every bench simulates both op-amps as its extracted
-netlist. The banks, the switch driver, the bias tree and the test bus are
-simulated from their schematics with estimated wire loads. A real-number
+and the search logic is SystemVerilog. The op-amp, the loop and damping
+banks, the test bus and the bias tree are drawn in Magic and pass DRC and
+LVS, and every bench of the filter simulates their extracted netlists. The
+switch driver, built from kit inverters, is simulated from its schematic,
+and the wiring between blocks is an estimated load. A real-number
 model of the filter, a self-checking logic bench around it and the stock
 OpenROAD flow on the search logic complete the sign-off.
 
@@ -135,19 +136,23 @@ defined once, in vantune/tester.py, for the trim, model and logic benches.
 ### 4.1 Runs
 
 Every figure of this section names the run that made it. The runs are
-listed in the next table. Runs V7, C1, M2, Y2 and H3 were made on the
-circuit described above, and runs V5 and V6 are the clean-clone runs that
-failed before it. Runs X3, T2 and DR2 were made before the test-bus PMOS
-became standard-Vt (section 4.9), and M1 and Y1 on the tapped-string banks
-with the first ADC switch. They are kept where they were not repeated and
-say so. The datasheet's figures of the response, the model and the
-layout were plotted from run V4, whose figures run V7 repeats to within
-one unit of the last digit given.
+listed in the next table. Run V9 was made on the circuit described above,
+with every analog block drawn, and run V8 is the clean-clone run before
+it, which passed every row but took longer than the 25-minute budget of
+`make test`. Runs V7, C1, M2, Y2 and H3 were made with only the op-amp
+drawn, and runs X3, T2 and DR2 before the test-bus PMOS became standard-Vt
+(section 4.9). M1 and Y1 were made on the tapped-string banks with the
+first ADC switch. They are kept where they were not repeated and say so.
+The layout figures were plotted from the drawings of run V9 (`make
+layout-plot`) and the other figures of doc/figures from its run folder,
+except the drift and yield plots.
 
 | Run | Command | Commit | Source | Date |
 |-----|---------|--------|--------|------|
-| V7 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/) | 2ccc70a | both op-amps extracted, other blocks schematic | 2026-12-25 |
-| V6 | the same command, failed at the flow bench (section 4.1) | 6e4f24c | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| V9 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/) | 32ef0bd | every drawn block extracted, fingers merged; switch driver schematic | 2026-12-25 |
+| V8 | the same command, 1,528 s of `make test` (section 4.1) | 0c694d9 | every drawn block extracted finger by finger; switch driver schematic | 2026-12-25 |
+| V7 | the same command | 2ccc70a | both op-amps extracted, other blocks schematic | 2026-12-25 |
+| V6 | the same command, failed at the flow bench | 6e4f24c | both op-amps extracted, other blocks schematic | 2026-12-25 |
 | V5 | the same command, failed at trim_mode_diff (section 4.9) and out of memory | 82e5fd3 | both op-amps extracted, other blocks schematic | 2026-12-25 |
 | C1 | `make trim` in a clone under a folder from mktemp, whose name holds capitals | 51b0818 | both op-amps extracted, other blocks schematic | 2026-12-25 |
 | M2 | `make offset300`, tt and ss_cold | 6065619 | both op-amps extracted, other blocks schematic | 2026-12-25 |
@@ -156,102 +161,109 @@ one unit of the last digit given.
 | X3 | `make crossings`, 17 crossings | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | T2 | `make thd`, ss_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | DR2 | `make drift` | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
-| V4 | `bash .ci/run` on a clean clone with an empty HOME and CI=true | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
+| MX1 | `signoff sim signoff/test_mux.toml lines --corner tt --samples 30` | 32ef0bd | test bus extracted | 2026-12-25 |
 | M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
 
-In run V7 `make test` took 728 s on 8 cores and the whole `.ci/run` about
-13 minutes. The three configurations ran side by side:
-signoff/vantune.toml on five cores in 713 s (538 s of rows and 174 s of
-faults), signoff/crossings.toml on three in about 630 s (622 s of rows)
-and signoff/opamp.toml in 37 s. The longest single bench was the stability
-bench at sf, 1.98 V, -40 °C with high R and C (207 s). The trim bench took
-143 to 168 s a corner and the logic bench 127 s, its 200 draws split over
-eight worker processes. Run V5 started the three configurations on every
-core each, and three stability runs of about 2.7 GB each were ended by the
-kernel for want of memory, so each configuration now has its own share of
-the cores. Run V6 failed at the flow bench, because the parallel make's job
-flags reached the stock flow, whose steps are not safe to run in parallel.
-flow/run.sh now drops them.
+In run V9 `make test` took 392 s on 8 cores and the whole `.ci/run` 398 s.
+The configurations ran side by side: signoff/vantune.toml on five cores in
+371 s (242 s of rows and 127 s of faults), signoff/crossings.toml on three
+in 206 s, signoff/opamp.toml in 36 s and the four other drawn blocks' own
+configurations in 6 to 14 s each. Run V8 simulated the same drawings
+finger by finger, as Magic extracts them, so the filter's netlist held
+about 980 transistors against about 100 in the schematic, and `make test`
+took 1,528 s (vantune.toml 1,507 s, crossings.toml 1,330 s). Since run V9
+the filter's configurations simulate each extraction with its parallel
+fingers merged into one device of nf fingers (section 5), which keeps
+every extracted capacitor. At ss_cold the merge moved the trimmed corner
+by +0.03%, the corner at code 000 by +0.08% and THD by 0.5 dB (runs V8 and
+V9). Run V5 had started the configurations on every core each, and three
+stability runs of about 2.7 GB each were ended by the kernel for want of
+memory, so each configuration has its own share of the cores. Run V6
+failed at the flow bench, because the parallel make's job flags reached the
+stock flow. flow/run.sh now drops them.
 
 ### 4.2 Specification rows
 
-All figures in the next table come from run V7, `signoff run
-signoff/vantune.toml`. Both op-amps are the extracted layout (capacitance
-only) and the other blocks are schematic with estimated wire loads. Each
-figure is the worst over the four corners: tt (1.8 V, 27 °C), ss_cold
-(1.62 V, -40 °C, R and C high), ss_hot (1.62 V, 125 °C, R and C high) and
-ff_cold (1.98 V, -40 °C, R and C low). signoff labels every row of this
-configuration "met on the schematic"; the run folder's cells.spice names
-the op-amp as extracted by Magic. The normal-mode figures of the trim and
-offset benches are the worst of the test bus floating, held at 0 V and
-held at VDD.
+All figures in the next table come from run V9, `signoff run
+signoff/vantune.toml`. Every drawn block is its extracted layout
+(capacitance only, parallel fingers merged) and the switch driver is its
+schematic. The Source column names what the figure saw, where "every drawn
+block" means both op-amps, the six loop banks, the two damping banks, the
+test bus and the bias tree. Each figure is the worst over the four corners:
+tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, R and C high), ss_hot (1.62 V,
+125 °C, R and C high) and ff_cold (1.98 V, -40 °C, R and C low). signoff
+labels every row of this configuration "met on the schematic"; the run
+folder's cells.spice holds each block's extraction. The normal-mode
+figures of the trim and offset benches are the worst of the test bus
+floating, held at 0 V and held at VDD.
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4472 MHz | ss_cold | extracted op-amps, V7 |
-| trim_done | 1 | 1 | all | extracted op-amps, V7 |
-| trim_in_range (out_of_range) | 0 | 0 | all | extracted op-amps, V7 |
-| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.6007 MHz | tt | extracted op-amps, V7 |
-| peak_000 | ≤ 0.5 dB | 0.149 dB | ff_cold | extracted op-amps, V7 |
-| peak_111 | ≤ 0.5 dB | 0.033 dB | ff_cold | extracted op-amps, V7 |
-| thd, searched code | ≤ -60 dB | -78.4 dB | ss_cold | extracted op-amps, V7 |
-| thd_stretch, tt only | ≤ -70 dB | -112.6 dB | tt | extracted op-amps, V7 |
-| pm_oa1_dm_000 / _111 | ≥ 55° | 72.4° / 71.4° | ff_cold | extracted op-amps, V7 |
-| pm_oa1_cm_000 / _111 | ≥ 55° | 102.3° / 101.0° | ss_hot | extracted op-amps, V7 |
-| pm_oa2_dm_000 / _111 | ≥ 55° | 64.9° / 61.9° | ff_cold | extracted op-amps, V7 |
-| pm_oa2_cm_000 / _111 | ≥ 55° | 95.9° / 98.1° | ss_hot | extracted op-amps, V7 |
-| startup, after a 0 V supply ramp | ≤ 20 µs | 0.54 µs | ss_cold | extracted op-amps, V7 |
-| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 6.63 mV | ss_hot | extracted op-amps, V7 |
-| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.471 mA | ff_cold | extracted op-amps, V7 |
-| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 83.0 µVrms | tt | extracted op-amps, V7 |
-| model_f3db, model against transistors over the eight codes | ≤ 3% | 0.48% | ss_cold | model and extracted op-amps, V7 |
-| flow_violations, routing and antenna | 0 | 0 | no corner | flow, V7 |
-| flow_period | ≤ 20 ns | 20 ns | no corner | flow, V7 |
-| flow_derate, early and late | ≥ 5% | 5% | no corner | flow, V7 |
-| setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V7 |
-| hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V7 |
-| logic_bench, failed checks of the search bench around the model | 0 | 0 of 669 | tt | model and RTL, V7 |
-| logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, V7 |
+| trim_f3db, corner after the search | 1.44 to 1.76 MHz | 1.4483 MHz | ss_cold | every drawn block, V9 |
+| trim_done | 1 | 1 | all | every drawn block, V9 |
+| trim_in_range (out_of_range) | 0 | 0 | all | every drawn block, V9 |
+| f3db_code100, tt only | 1.52 to 1.68 MHz | 1.6006 MHz | tt | every drawn block, V9 |
+| peak_000 | ≤ 0.5 dB | 0.148 dB | ff_cold | every drawn block, V9 |
+| peak_111 | ≤ 0.5 dB | 0.034 dB | ff_cold | every drawn block, V9 |
+| thd, searched code | ≤ -60 dB | -77.4 dB | ss_cold | every drawn block, V9 |
+| thd_stretch, tt only | ≤ -70 dB | -112.6 dB | tt | every drawn block, V9 |
+| pm_oa1_dm_000 / _111 | ≥ 55° | 72.5° / 71.6° | ff_cold | every drawn block, V9 |
+| pm_oa1_cm_000 / _111 | ≥ 55° | 102.2° / 100.8° | ss_hot | every drawn block, V9 |
+| pm_oa2_dm_000 / _111 | ≥ 55° | 65.1° / 62.2° | ff_cold | every drawn block, V9 |
+| pm_oa2_cm_000 / _111 | ≥ 55° | 95.5° / 97.7° | ss_hot | every drawn block, V9 |
+| startup, after a 0 V supply ramp | ≤ 20 µs | 0.45 µs | ss_cold | every drawn block, V9 |
+| offset, \|mean\| + 3σ of 30 seeds | ≤ 20 mV | 6.92 mV | ss_hot | every drawn block, V9 |
+| supply, 1.8 V and 27 °C | ≤ 2.6 mA | 2.499 mA | ff_cold | every drawn block, V9 |
+| noise, 1 kHz to 10 MHz, tt only, from .noise | ≤ 150 µVrms | 83.0 µVrms | tt | every drawn block, V9 |
+| model_f3db, model against transistors over the eight codes | ≤ 3% | 0.55% | ss_cold | model and every drawn block, V9 |
+| flow_violations, routing and antenna | 0 | 0 | no corner | flow, V9 |
+| flow_period | ≤ 20 ns | 20 ns | no corner | flow, V9 |
+| flow_derate, early and late | ≥ 5% | 5% | no corner | flow, V9 |
+| setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V9 |
+| hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V9 |
+| logic_bench, failed checks of the search bench around the model | 0 | 0 of 669 | tt | model and RTL, V9 |
+| logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, V9 |
 
 The project holds some figures of its own, listed in the next table (run
-V7).
+V9). The rows of the drawn blocks' own configurations are in section 5.
 
 | Row | Limit | Worst | Corner | Source |
 |-----|-------|-------|--------|--------|
-| cm_error, output common mode of both op-amps against VDD/2 | ≤ 25 mV | 7.6 mV | ss_cold | extracted op-amps, V7 |
-| gm_oa1_dm_000 / _111, gain margin | ≥ 10 dB | 17.3 / 13.5 dB | ss_cold | extracted op-amps, V7 |
-| gm_oa1_cm_000 / _111 | ≥ 10 dB | 23.2 / 22.7 dB | ss_hot | extracted op-amps, V7 |
-| gm_oa2_dm_000 / _111 | ≥ 10 dB | 13.7 / 12.1 dB | ss_cold | extracted op-amps, V7 |
-| gm_oa2_cm_000 / _111 | ≥ 10 dB | 22.0 / 21.6 dB | ss_hot | extracted op-amps, V7 |
-| reach_111, corner at code 111 | ≤ 1.707 MHz | 1.663 MHz | ff_cold | extracted op-amps, V7 |
-| reach_000, corner at code 000 | ≥ 1.483 MHz | 1.987 MHz | ss_hot | extracted op-amps, V7 |
-| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7063 / 0.7083 | ss_hot / ff_cold | schematic, V7 |
-| summing_node_000, first op-amp input at code 000 | ≤ 5.6 pF | 5.14 pF | ff_cold | schematic, V7 |
-| startup_latched, start from the latched state | ≤ 20 µs | 0.57 µs | ss_hot | extracted op-amps, V7 |
-| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.086% | ss_hot | extracted op-amps, V7 |
-| trim_reload, code after reset and reload | 1 | 1 | all | extracted op-amps, V7 |
-| kick_settle, sampler closed onto capacitors reset to VCM, time to 0.88 mV | ≤ 100 ns | 19.5 ns | ss_hot | extracted op-amps, V7 |
-| logic_smoke, failed checks of the logic smoke bench | 0 | 0 | no corner | RTL, V7 |
-| ol_gain, op-amp alone into 10 kΩ and 10 pF (signoff/opamp.toml) | ≥ 55 dB | 59.2 dB | ss_hot | extracted, V7 |
-| banks_gain, op-amp into its banks at code 000 (signoff/opamp.toml) | ≥ 50 dB | 54.2 dB | ss_hot | extracted, V7 |
-| model_code_match, search code from model and transistor corners | 1 | 1 | all | model, V7 |
-| model_step_min / _max, corner step of one count in the model | ≥ 5% / ≤ 21.9% | 7.53% / 15.32% | ss_cold / ff_cold | model, V7 |
+| cm_error, output common mode of both op-amps against VDD/2 | ≤ 25 mV | 8.8 mV | ss_cold | every drawn block, V9 |
+| gm_oa1_dm_000 / _111, gain margin | ≥ 10 dB | 17.3 / 13.3 dB | ss_cold | every drawn block, V9 |
+| gm_oa1_cm_000 / _111 | ≥ 10 dB | 23.2 / 22.7 dB | ss_hot | every drawn block, V9 |
+| gm_oa2_dm_000 / _111 | ≥ 10 dB | 13.5 / 11.8 dB | ss_cold | every drawn block, V9 |
+| gm_oa2_cm_000 / _111 | ≥ 10 dB | 22.0 / 21.6 dB | ss_hot | every drawn block, V9 |
+| reach_111, corner at code 111 | ≤ 1.707 MHz | 1.664 MHz | ff_cold | every drawn block, V9 |
+| reach_000, corner at code 000 | ≥ 1.483 MHz | 1.988 MHz | ss_hot | every drawn block, V9 |
+| bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7063 / 0.7083 | ss_hot / ff_cold | drawn banks and switch-driver schematic, V9 |
+| summing_node_000, first op-amp input at code 000 | ≤ 5.6 pF | 5.37 pF | ff_cold | drawn banks and switch-driver schematic, V9 |
+| startup_latched, start from the latched state | ≤ 20 µs | 0.57 µs | ss_hot | every drawn block, V9 |
+| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.087% | ss_hot | every drawn block, V9 |
+| trim_reload, code after reset and reload | 1 | 1 | all | every drawn block, V9 |
+| kick_settle, sampler closed onto capacitors reset to VCM, time to 0.88 mV | ≤ 100 ns | 19.4 ns | ss_hot | every drawn block, V9 |
+| logic_smoke, failed checks of the logic smoke bench | 0 | 0 | no corner | RTL, V9 |
+| model_code_match, search code from model and transistor corners | 1 | 1 | all | model and every drawn block, V9 |
+| model_step_min / _max, corner step of one count in the model | ≥ 5% / ≤ 21.9% | 7.49% / 15.35% | ss_cold / ff_cold | model, V9 |
 
 The search lands at code 100, 011, 010 and 111 at tt, ss_cold, ss_hot and
 ff_cold. The response at codes 000, 100 and 111 is plotted in
-doc/figures/ac_response.png (doc/plot_response.py, from the ac sweeps of
-run V4, whose ac figures run V7 repeats). The noise is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+doc/figures/ac_response.png (doc/plot_response.py, run V9). The noise is an
+estimate from .noise, because ngspice has no periodic noise analysis.
 
-Four planted faults are patches that signoff applies to a copy, each listed
-in the next table with what catches it in run V7.
+Five planted faults are patches that signoff applies to a copy, each listed
+in the next table with what catches it in run V9. The two bank faults
+change the schematic and the drawing alike, so that LVS passes and only a
+row of the filter can catch them, and their copies rebuild the
+extractions (`make extract`).
 
 | Fault | Patch | Configuration | Caught by |
 |-------|-------|---------------|-----------|
-| damping-bank unit drawn at the loop unit's length | tests/faults/damping_unit_slip.patch | signoff/vantune.toml | row bank_ratio_high |
-| loop bank's bit-1 and bit-2 gate lines exchanged | tests/faults/loop_bank_bits_swapped.patch | signoff/vantune.toml | row model_step_min, through the model |
+| damping bank built on the loop bank's unit length | tests/faults/damping_unit_slip.patch | signoff/vantune.toml | row bank_ratio_high |
+| bit-1 and bit-2 bypass gates of both banks on each other's gate lines | tests/faults/loop_bank_bits_swapped.patch | signoff/vantune.toml | row model_step_min, through the model |
 | strobe directions exchanged in trim_search | tests/faults/strobe_direction_swapped.patch | signoff/vantune.toml | row logic_smoke |
 | input-pair row drawn with its gates exchanged | tests/faults/pair_row_gates_swapped.patch | signoff/opamp.toml | LVS |
+| one bit-0 unit of the loop bank left unstrapped | tests/faults/bank_unit_unstrapped.patch | signoff/resistor_bank.toml | LVS |
 
 ### 4.3 Model against the transistors
 
@@ -271,22 +283,23 @@ loads of spice/network.sp. The corner meter is tested on a first-order
 response with a 300 kHz corner and a second-order one with Q = 2
 (tests/test_corner_meter.py).
 
-The next table gives the model and transistor corners of run V7 at three
+The next table gives the model and transistor corners of run V9 at three
 of the eight codes.
 
 | Code | tt model / transistors | ss_cold | ss_hot | ff_cold |
 |------|------------------------|---------|--------|---------|
-| 000 | 2.7012 / 2.6993 MHz | 2.0975 / 2.0875 | 1.9889 / 1.9872 | 3.6760 / 3.6737 |
-| 100 | 1.6015 / 1.6006 MHz | 1.2782 / 1.2753 | 1.1893 / 1.1885 | 2.1677 / 2.1663 |
-| 111 | 1.2330 / 1.2327 MHz | 1.0007 / 1.0005 | 0.9212 / 0.9205 | 1.6638 / 1.6632 |
+| 000 | 2.7025 / 2.7005 MHz | 2.0974 / 2.0859 | 1.9892 / 1.9873 | 3.6783 / 3.6758 |
+| 100 | 1.6014 / 1.6005 MHz | 1.2777 / 1.2744 | 1.1890 / 1.1882 | 2.1676 / 2.1661 |
+| 111 | 1.2339 / 1.2336 MHz | 1.0012 / 1.0009 | 0.9218 / 0.9210 | 1.6652 / 1.6645 |
 
-The worst difference over the eight codes and four corners is +0.48%, at code 000 at ss_cold.
+The worst difference over the eight codes and four corners is +0.55%, at
+code 000 at ss_cold.
 Without the bank delay the model read up to 2.5% low, worst at code 011,
 where the closed bit-2 gate's junctions sit inside the bank. The search rule
 picks the same code from both tables at every corner.
 doc/figures/model_error.png plots the error at every code and corner, and
 doc/figures/response_codes.png the transistor response at the eight codes
-at tt (both by doc/plot_model.py from run V4).
+at tt (both by doc/plot_model.py from run V9).
 
 The logic bench (tests/logic/trim_search_bench.sv) runs trim_search on the
 model at the block parameters of its corner and over 200 draws spread by
@@ -299,7 +312,7 @@ sequences are a reset in a search, leaving and re-entering test mode, a
 held strobe, both strobes together, strobes at the two-clock minimum,
 out_of_range at both ends with parameters outside the reach, and code_load
 outside test mode at minimum timing, and code_load ignored in test mode.
-Run V7 gave 0 failures in 669 checks, a model trim yield of 100% over
+Run V9 gave 0 failures in 669 checks, a model trim yield of 100% over
 the 200 draws, and no unknown output in 2307 reset checks.
 
 Run Y2 (`make yield`, 1000 draws at tt) gave a model trim yield of 100%
@@ -346,15 +359,20 @@ moved to 1.604 MHz) and sf_m32c_rchigh (sf, 1.62 V, -32 °C with high R
 and C, where the trimmed corner fell under 1.44 MHz before the tester
 guarded its window). doc/failures.rst gives each case. No row of that
 configuration reads THD, so its trim bench leaves out the distortion runs.
-The next table gives the worst of its trim figures in run V7.
+The next table gives the worst of its figures in run V9, with every drawn
+block extracted.
 
 | Figure | Limit | Worst at a kept crossing | Crossing |
 |--------|-------|--------------------------|----------|
-| trim_f3db | 1.44 to 1.76 MHz | 1.4427 / 1.6945 MHz | sf_cold_rchigh / ss_cold_rclow |
-| trim_mode_diff | ≤ 0.1% | 0.0953% | ss_hot_rclow |
+| trim_f3db | 1.44 to 1.76 MHz | 1.4437 / 1.6954 MHz | sf_cold_rchigh / ss_cold_rclow |
+| trim_mode_diff | ≤ 0.1% | 0.0959% | ss_hot_rclow |
 | trim_done / trim_in_range | 1 / 0 | 1 / 0 | all nine |
-| pm_oa2_dm_111 | ≥ 55° | 57.5° | fs_hot_rclow |
-| gm_oa2_dm_111 | ≥ 10 dB | 10.7 dB | sf_cold_rchigh_1v98 |
+| pm_oa2_dm_111 / pm_oa1_dm_111 | ≥ 55° | 57.8° / 67.1° | fs_hot_rclow |
+| gm_oa2_dm_111 / gm_oa1_dm_111 | ≥ 10 dB | 10.8 / 12.2 dB | sf_cold_rchigh_1v98 |
+| peak_000 / peak_111 | ≤ 0.5 dB | 0.277 / 0.060 dB | ss_hot_rclow |
+| reach_111 / reach_000 | ≤ 1.707 / ≥ 1.483 MHz | 1.6954 / 1.9707 MHz | ss_cold_rclow / ff_hot_rchigh |
+| cm_error | ≤ 25 mV | 12.8 mV | fs_hot_rclow |
+| startup | ≤ 20 µs | 0.49 µs | sf_cold_rchigh |
 
 At sf_m32c_rchigh code 011 reads 1.4403 MHz on the test bus, under the
 tester's 1.4415 MHz, so the search goes on to code 010 at 1.6138 MHz.
@@ -372,14 +390,16 @@ the figures.
 | 2.0 Vppd | -70.0 dB |
 
 The banks' gates load the first op-amp's inputs. The bank bench measures
-one summing node (input, feedback and damping banks and the 20 fF wire
-estimate) as Im(Y)/ω at 1 MHz, with the results below (run V7).
+one summing node (input, feedback and damping banks as drawn and the 20 fF
+wire estimate between them) as Im(Y)/ω at 1 MHz, with the results below
+(run V9). The drawn banks added 0.17 to 0.23 pF at code 000 to the 3.28 to
+5.14 pF of their schematics (run V7).
 
 | Code | tt | ss_cold | ss_hot | ff_cold |
 |------|----|---------|--------|---------|
-| 000 | 5.09 pF | 3.28 pF | 4.99 pF | 5.14 pF |
-| 100 | 3.33 pF | 2.47 pF | 3.34 pF | 3.31 pF |
-| 111 | 1.08 pF | 1.15 pF | 1.18 pF | 0.98 pF |
+| 000 | 5.32 pF | 3.51 pF | 5.22 pF | 5.37 pF |
+| 100 | 3.55 pF | 2.69 pF | 3.57 pF | 3.52 pF |
+| 111 | 1.25 pF | 1.32 pF | 1.36 pF | 1.14 pF |
 
 ### 4.6 Offset over 300 seeds
 
@@ -434,7 +454,7 @@ offset benches run the filter in normal mode with the bus floating, and
 with every line held at 0 V and at VDD through 100 Ω by another block. The
 normal-mode corner, THD and offset rows take the worst of the three, and
 trim_mode_diff compares the test-mode reading with the normal-mode corner
-in all six states of the bus and the ADC sampler. In run V7 the bus state
+in all six states of the bus and the ADC sampler. In run V9 the bus state
 moved the normal-mode corner by under 0.0001% over the four corners and
 the nine kept crossings (figure trim.bus_shift_pct).
 
@@ -456,56 +476,121 @@ that output. Row kick_settle holds the first case within 0.88 mV (half an
 LSB of a 1.8 V differential full scale) of its final value 100 ns after
 the sampler closes. The next table gives the time after the close from
 which the differential voltage on the capacitors stays within each band,
-and the same for the common mode at 0.88 mV (run V7).
+and the same for the common mode at 0.88 mV (run V9).
 
 | Corner | Code | Reset to VCM: 0.88 / 0.44 / 0.22 mV | Common mode | From the rails: 0.88 / 0.44 / 0.22 mV | Common mode |
 |--------|------|--------------------------------------|-------------|----------------------------------------|-------------|
-| tt | 100 | 19.2 / 21.2 / 22.4 ns | 20.3 ns | 58.2 / 329.7 / 410.6 ns | 149.1 ns |
-| ss_cold | 011 | 16.0 / 17.0 / 17.8 ns | 10.6 ns | 62.4 / 92.7 / 424.8 ns | 185.8 ns |
-| ss_hot | 010 | 19.5 / 26.3 / 29.1 ns | 9.1 ns | 51.3 / 345.2 / 430.3 ns | 136.6 ns |
-| ff_cold | 111 | 14.4 / 15.3 / 15.9 ns | 20.4 ns | 81.6 / 344.3 / 420.1 ns | 135.7 ns |
+| tt | 100 | 19.0 / 21.0 / 22.4 ns | 19.7 ns | 55.8 / 324.3 / 406.7 ns | 150.1 ns |
+| ss_cold | 011 | 15.9 / 17.0 / 17.9 ns | 9.7 ns | 58.2 / 89.7 / 415.6 ns | 181.1 ns |
+| ss_hot | 010 | 19.4 / 25.2 / 28.5 ns | 8.8 ns | 48.2 / 335.4 / 423.5 ns | 139.5 ns |
+| ff_cold | 111 | 14.3 / 15.3 / 16.0 ns | 20.3 ns | 80.4 / 341.9 / 418.2 ns | 137.2 ns |
 
 With the capacitors reset to VCM the charge settles through the sampler
 and the output stage in under 30 ns. From the rails the error crosses the
-0.88 mV band within 82 ns, and the last part returns through the loop at
-the filter's own response, which overshoots by 0.43 to 0.66 mV 226 to
-265 ns after the close. An ADC that leaves its capacitors at the rails
-therefore needs a tracking phase of about 430 ns for 0.22 mV.
+0.88 mV band within 81 ns, and the last part returns through the loop at
+the filter's own response, which overshot by 0.43 to 0.66 mV 226 to 265 ns
+after the close in run V7. An ADC that leaves its capacitors at the rails
+therefore needs a tracking phase of about 425 ns for 0.22 mV.
 
-## 5 Op-amp layout
+### 4.11 Search, distortion and loop plots
 
-The op-amp is drawn by layout/opamp.tcl, a Magic script that calls the
-PDK's device procedures and places, wires and labels every device itself.
-`make layout` writes build/layout/opamp.gds, and signoff/opamp.toml checks
-it: zero DRC errors in Magic and KLayout, an LVS match in netgen, and two
-rows on the extracted netlist at the four corners. The layout is plotted in
-doc/figures/opamp_layout.png (`make layout-plot`, on the drawing of run
-V4).
+Three more figures are plotted from the run folder of run V9 by `make
+plots`. doc/figures/search_trace.png (doc/plot_trace.py) gives, at each
+step of the search at ss_cold and ff_cold, the corner that the tester reads
+on the test bus and the code, against the strobe window. At ss_cold one
+too_low strobe takes the code from 100 (1.2740 MHz) to 011 (1.4481 MHz).
+At ff_cold three too_high strobes take it from 100 (2.1670 MHz) through 101
+and 110 to 111 (1.6649 MHz).
 
-The next table describes the drawing of run V4.
+doc/figures/thd_spectrum.png (doc/plot_thd.py) gives the harmonics of the
+differential output at the worst THD of the four corners: ss_cold, code
+011, 1 Vppd at 100 kHz, where the third harmonic dominates and THD is
+-77.4 dB. The three test-bus states give the same figure to 0.01 dB.
 
-| Item | Value |
-|------|-------|
-| Size | 306.6 × 193.4 µm (59,308 µm² by signoff) |
-| Extracted wiring capacitance | 2,237 fF |
-| Input pair and first-stage loads | two rows each, ABBA over BAAB, a dummy at each end of every row with its gate on the row's rail |
-| Miller branches, output stages, sinks | mirrored about the centre line |
-| Taps | a strip below and above every transistor row, one vss |
+doc/figures/loop_oa1_dm.png (doc/plot_loop.py) gives the gain and phase of
+the first op-amp's differential loop at code 111 at the corner of least
+phase margin, ff_cold (71.6°), in the four sampler and test-bus modes of
+the stability bench. The loop opened there starts near -180°, so -T is
+plotted and its phase at 0 dB is the margin.
 
-The ABBA order puts a drain at each end of a row, so each dummy is an off
-device between that drain and its rail, and spice/opamp.sp lists the ten
-dummies for LVS. The row ol_gain loads the op-amp with 10 kΩ and 10 pF per
-side, a characterisation load. The row banks_gain loads it as the first
-op-amp is loaded in the filter: the integrating MIM, the damping bank and
-the integrating bank at code 000, with their far ends at VDD/2. The next
-table gives both (run V7).
+## 5 Layout
+
+Each analog block is drawn by its own Magic script in layout/, which calls
+the PDK's device procedures and places, wires and labels every device
+itself. layout/paint.tcl holds the paint, via, tap and label helpers that
+the scripts share, and layout/damping_bank.tcl sets the damping bank's unit
+and gate sizes and then runs the loop bank's script. `make layout` writes
+build/layout/BLOCK.gds. Each block has a configuration of kind analog in
+signoff/ that checks it alone: zero DRC errors in Magic and KLayout, an LVS
+match in netgen, Magic's capacitance extraction, and a row on the block at
+the four corners on its extracted netlist. The next table describes each
+drawing (run V9). The wiring capacitance is signoff's sum of the extracted
+capacitors, those inside the kit's device cells included.
+
+| Block | Size | Area | Wiring | Matching | Configuration, row and worst figure |
+|-------|------|------|--------|----------|-------------------------------------|
+| opamp | 163.8 × 176.8 µm | 28,966 µm² | 1,813 fF | input pair and first-stage loads in two rows each, ABBA over BAAB, a dummy at each row end with its gate on the rail; Miller branches, output stages and sinks mirrored about the centre line | signoff/opamp.toml, ol_gain 59.3 dB, banks_gain 54.2 dB, opamp_area, opamp_wiring (open) |
+| resistor_bank | 46.3 × 27.8 µm | 1,287 µm² | 206 fF | the ten units in one row in one orientation at the kit's array pitch, a dummy unit at each end, parts formed by metal1 straps, the gates at the virtual-ground end | signoff/resistor_bank.toml, bank_step ≤ 22%: 16.34% (ff_cold) |
+| damping_bank | 46.3 × 36.3 µm | 1,680 µm² | 261 fF | as the loop bank, on the 11.17 µm unit with gates 1.414 times wider | signoff/damping_bank.toml, damping_ratio ≤ 0.5%: 0.164% (ff_cold) |
+| test_mux | 20.2 × 38.7 µm | 782 µm² | 125 fF | the four lines drawn by one procedure at one pitch; the resistor units in one row with a dummy at each end; the kit's inv_2 placed as a cell | signoff/test_mux.toml, line_mismatch ≤ 0.01%: 0.00022% (ss_hot) |
+| bias_tree | 109.9 × 50.4 µm | 5,540 µm² | 610 fF | the NMOS pair and the PMOS trio each in one common-centroid row with a dummy at each end; the four divider units in one column with a dummy at each end; both under the two 5 pF MIMs | signoff/bias_tree.toml, bias_current_error ≤ 10%: 4.90% (ss_cold) |
+
+The rows of the drawn blocks state each block's job. bank_step is the
+largest corner step R(c+1)/R(c) - 1 between neighbouring codes, which must
+stay inside the tester's guarded window of 22.0%. damping_ratio is the
+worst error of R2/R against 0.7071 over the eight codes, measured against
+the loop bank's schematic so that only the drawn damping bank is judged.
+line_mismatch is the spread of the four test-bus lines' out/in ratio at
+1.6 MHz into the tester's 500 Ω and 5 pF, a tenth of the 0.1% by which the
+tester's reading may differ from the normal-mode corner. bias_current_error
+is the worst error of the two 20 µA outputs, each into a copy of the
+op-amp's reference diode. 18 µA in place of 20 µA costs the op-amp about
+8% of its unity-gain frequency and 1° of phase into its banks, which every
+row holds, so the tree may lose 10%.
+
+The filter's configurations (signoff/vantune.toml, signoff/crossings.toml
+and the sweeps) give every drawn block its layout key, and simulate
+build/extracted/BLOCK.merged.spice. `make extract` writes it from signoff's
+extraction of the block's own configuration with vantune/fingers.py, which
+merges the fingers that share gate, bulk, model, length, width and their
+two nets into one device of nf fingers with their diffusion areas and
+perimeters summed, as the schematic writes them. Every capacitor is kept,
+and signoff matches the merged netlist to the schematic before it is
+simulated. The merge takes the filter's netlist from about 980 transistors
+to about 100. spice/network.sp keeps only the estimated wire loads between
+blocks.
+
+The op-amp was redrawn from 306.6 × 193.4 µm (59,308 µm², 2,237 fF) to
+fit the 0.12 mm² core. Its sinks have 24 fingers of 22.5 µm, its tail is
+split either side of the lower input-pair row, the diode row shares the
+lower load row, its channel tracks are 0.3 µm wide at 0.8 µm pitch, and
+each PMOS row has a well of its own. The ABBA order puts a drain at each end
+of a row, so each dummy is an off device between that drain and its rail,
+and spice/opamp.sp lists the ten dummies for LVS. The extracted wiring fell
+to 1,813 fF against the 1,118 fF of own row opamp_wiring, half the first
+drawing's figure. Extracted alone, the kit's device cells of the drawing
+hold 1,321 fF of it: each 36.5 µm MIM carries 116 fF between its plates
+outside the device, the PMOS rows their well junctions, and each sink
+112 fF of gate-to-strip coupling. The part that the script draws fell from
+896 fF to 492 fF. The row stays open with its three attempts in
+doc/attempts/ (section 8).
+
+The row ol_gain loads the op-amp with 10 kΩ and 10 pF per side, a
+characterisation load. The row banks_gain loads it as the first op-amp is
+loaded in the filter: the integrating MIM, the drawn damping bank and the
+drawn integrating bank at code 000, with their far ends at VDD/2. The next
+table gives both (run V9).
 
 | Corner | ol_gain | banks_gain (code 000) | Unity gain into the banks |
 |--------|---------|-----------------------|---------------------------|
-| tt | 60.6 dB | 54.9 dB | 45.6 MHz |
-| ss_cold | 61.6 dB | 57.0 dB | 51.4 MHz |
-| ss_hot | 59.2 dB | 54.2 dB | 33.9 MHz |
-| ff_cold | 61.5 dB | 55.2 dB | 61.3 MHz |
+| tt | 60.6 dB | 54.9 dB | 45.8 MHz |
+| ss_cold | 61.6 dB | 57.0 dB | 51.7 MHz |
+| ss_hot | 59.3 dB | 54.2 dB | 34.0 MHz |
+| ff_cold | 61.5 dB | 55.2 dB | 61.5 MHz |
+
+The drawings are plotted in doc/figures/opamp_layout.png,
+resistor_bank_layout.png, damping_bank_layout.png, test_mux_layout.png and
+bias_tree_layout.png (`make layout-plot`, doc/plot_layout.py).
 
 ## 6 Commands
 
@@ -524,16 +609,18 @@ the pins after every strobe, the test-mode corner, the normal-mode corners
 in every state of the ADC sampler and the test bus, the flags and THD. An
 unknown corner name fails at once with the list of known ones. Both
 commands run from a checkout at any path (run C1 used a folder whose name
-holds capitals, which ngspice's d_cosim model would otherwise lowercase). `make test` builds the co-simulation image and the op-amp layout,
-synthesises the logic, runs the Python tests and `signoff run` on every
-configuration in signoff/, then prints the pending list. The three
-configurations run side by side, the filter's on five of every eight cores
-and its crossings' on the rest, so that no more simulators run at once than
-there are cores.
+holds capitals, which ngspice's d_cosim model would otherwise lowercase).
+`make test` builds the co-simulation image, the layouts and their merged
+extractions, synthesises the logic, runs the Python tests and `signoff run`
+on every configuration in signoff/, then prints the pending list. The
+configurations run side by side, the filter's on five of every eight cores,
+its crossings' on the rest and each drawn block's own on one, so that no
+more large simulations run at once than there are cores.
 
 ```
 make model CORNER=ss_cold   # model against the transistors at one corner
 make flow                   # stock OpenROAD flow on trim_search
+make extract                # the layouts and their merged extractions
 ```
 
 The runs below are too long for CI. Their results are recorded in
@@ -546,8 +633,8 @@ make offset300              # offset bench, 300 seeds at tt and ss_cold
 make drift                  # held-code drift at tt, ss and ff
 make holding                # trim at ff_cold with a strobe-holding tester
 make yield                  # model search over 1000 draws, doc/figures/yield.png
-make layout-plot            # doc/figures/opamp_layout.png, needs $PYTHON_EXE with klayout
-make plots RUN="run V7"     # the figures of doc/figures but the layout, installs matplotlib
+make layout-plot            # doc/figures/BLOCK_layout.png, needs $PYTHON_EXE with klayout
+make plots RUN="run V9"     # the figures of doc/figures but the layouts, installs matplotlib
 ```
 
 ## 7 Tools
@@ -560,7 +647,7 @@ The project needs the commands below, which come with the machine image.
 | ngspice 45 with XSPICE d_cosim | every bench; the trim bench runs the logic through Icarus inside ngspice |
 | Icarus Verilog 13 | logic benches, the corner-meter tests and the co-simulation image |
 | Yosys with read_slang | synthesis check on sky130_fd_sc_hd |
-| Magic, Netgen, KLayout | op-amp layout, its DRC, extraction and LVS |
+| Magic, Netgen, KLayout | layout of every drawn block, its DRC, extraction and LVS |
 | sky130A PDK in $PDK_ROOT | device models, device procedures and the standard-cell netlists |
 | Python 3.11, numpy, pytest | the vantune extractors and their tests |
 | OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd | the flow bench on trim_search |
@@ -571,32 +658,40 @@ image is missing. The Makefile stops at once if PDK_ROOT is unset, and
 
 ## 8 Open items
 
-signoff/pending is empty: every row of the specification and every own row
-is met at the four corners and at the kept crossings (run V7). The
+signoff/pending holds one row, the op-amp's own row opamp_wiring. Its
+extracted wiring is 1,813 fF against the 1,118 fF that is half the first
+drawing's figure (run V9). The kit's device cells alone hold 1,321 fF, so
+no drawing of these devices can meet it, and the three attempts are
+recorded in doc/attempts/. Every row of the specification and every other
+own row is met at the four corners and at the kept crossings (run V9). The
 seventeen crossings of run X3 were not run again after the test-bus PMOS
-became standard-Vt and the tester guarded its window.
+became standard-Vt, the tester guarded its window and the blocks were
+drawn.
 
 Some margins are thin and are listed here because a later change can take
-them. The second op-amp's differential margin at code 111 is
-57.5° at fs, 1.62 V, 125 °C with low R and C, and its gain margin 10.7 dB
-at sf, 1.98 V, -40 °C with high R and C. The test-mode corner lies 0.095%
-from the normal-mode corner at ss, 1.62 V, 125 °C with low R and C, against
-the 0.1% by which the tester guards its window. At the slow passive corners
-the search lands on code 011 near the window's lower edge (1.4472 MHz at
-ss_cold, 1.4427 MHz at sf, -40 °C with high R and C), and code 111 reaches
-1.6946 MHz against the 1.707 MHz of reach_111 at ss, -40 °C with low R and
-C (all run V7).
+them. The second op-amp's differential margin at code 111 is 57.8° at fs,
+1.62 V, 125 °C with low R and C, and its gain margin 10.8 dB at sf, 1.98 V,
+-40 °C with high R and C. The test-mode corner lies 0.096% from the
+normal-mode corner at ss, 1.62 V, 125 °C with low R and C, against the 0.1%
+by which the tester guards its window. At the slow passive corners the
+search lands on code 011 near the window's lower edge (1.4483 MHz at
+ss_cold, 1.4437 MHz at sf, -40 °C with high R and C), and code 111 reaches
+1.6954 MHz against the 1.707 MHz of reach_111 at ss, -40 °C with low R and
+C. The summing node carries 5.37 pF of its 5.6 pF at ff_cold (all run V9).
 
-The op-amp's unity-gain frequency at ss_hot is 36.3 MHz into the
-characterisation load and 33.9 MHz into its banks at code 000 (run V7),
+The test bus's own row sees the drawing without device mismatch. With 30
+mismatch seeds at tt on its extraction (run MX1) the four lines spread by
+0.004 to 0.021%, σ 0.005%, against the row's 0.01%, and that spread adds
+to the tester's reading error, whose worst is 0.096% of the 0.1% guard. No
+row holds the spread with mismatch yet.
+
+The op-amp's unity-gain frequency at ss_hot is 36.4 MHz into the
+characterisation load and 34.0 MHz into its banks at code 000 (run V9),
 under the 42 MHz that the plan budgets. Every row that depends on it is
 met, and the margin and test-mode rows leave no room to raise it with the
 compensation alone.
 
-The search trace at ss_cold
-and ff_cold, the THD spectrum at the worst corner and the loop gain of the first op-amp's
-differential loop are not plotted yet. The banks, the damping banks, the
-test bus and the bias tree are not drawn yet, and the third-order version
+The whole core is not drawn as one layout yet, and the third-order version
 with a 4-bit bank is later work.
 
 ## 9 Layout of the repository
@@ -604,13 +699,13 @@ with a 4-bit bank is later work.
 | Folder | Contents |
 |--------|----------|
 | spice/ | one hand-written subcircuit per block, the passive network and the filter top |
-| layout/ | the Magic script of the op-amp |
+| layout/ | one Magic script per drawn block and the helpers they share |
 | rtl/ | trim_search and its co-simulation wrapper |
 | model/ | the real-number model of the filter and its corner meter |
 | flow/ | the stock-flow settings, constraints and timing script of trim_search |
 | benches/ | ngspice decks, the command benches, the fixture and the post scripts |
-| vantune/ | corner, THD, phase-margin and gain-margin extractors |
+| vantune/ | corner, THD, phase-margin and gain-margin extractors, and the finger merge of the extractions |
 | tests/ | Python tests, the logic benches, cases and planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | sweeps/ | the configurations of the crossing, distortion, drift and holding-tester runs outside CI |
-| doc/ | design review, design failures, figures and their generators |
+| doc/ | design review, design failures, the recorded attempts of open rows, figures and their generators |
