@@ -568,7 +568,9 @@ each PMOS row has a well of its own. The ABBA order puts a drain at each end
 of a row, so each dummy is an off device between that drain and its rail,
 and spice/opamp.sp lists the ten dummies for LVS. The extracted wiring fell
 to 1,813 fF against the 1,118 fF of own row opamp_wiring, half the first
-drawing's figure. Extracted alone, the kit's device cells of the drawing
+drawing's figure. signoff takes only a cell's area and size as row figures,
+so benches/wiring.py sums the capacitors of the extraction for that row,
+and it reads the same figure as signoff's own. Extracted alone, the kit's device cells of the drawing
 hold 1,321 fF of it: each 36.5 µm MIM carries 116 fF between its plates
 outside the device, the PMOS rows their well junctions, and each sink
 112 fF of gate-to-strip coupling. The part that the script draws fell from
