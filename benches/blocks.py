@@ -5,12 +5,13 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from vantune import ngspice
+from vantune.ngspice import measured
 from vantune.thd import harmonic_amplitudes
 from vantune.wrdata import read_wrdata
 
@@ -25,7 +26,7 @@ GATES = " ".join(f"byp{bit} byp{bit}n" for bit in range(3))
 
 
 class BlockError(RuntimeError):
-    """A block simulation that failed or gave no usable figure."""
+    """A block simulation that gave no usable figure."""
 
 
 @dataclass
@@ -50,8 +51,7 @@ class Simulator:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
     def run(self, name: str, body: str, control: str) -> str:
-        deck = self.run_dir / f"{name}.sp"
-        deck.write_text(f"""{name}: block simulation for the filter model
+        return ngspice.run(self.run_dir, name, f"""{name}: block simulation for the filter model
 .include {self.header}
 .include {self.netlist}
 {body}
@@ -63,23 +63,6 @@ set wr_vecnames
 .endc
 .end
 """)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.run_dir, capture_output=True,
-                                text=True, timeout=1800, stdin=subprocess.DEVNULL)
-        log = result.stdout + result.stderr
-        (self.run_dir / f"{name}.log").write_text(log)
-        failed = [line for line in log.splitlines()
-                  if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
-        if result.returncode != 0 or failed:
-            raise BlockError(f"{name}: ngspice failed: {(failed or [log[-400:]])[0]}")
-        return log
-
-
-def printed(log: str, name: str) -> float:
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise BlockError(f"{name} missing from the ngspice log")
 
 
 def code_sources(code: int, vdd: float) -> str:
@@ -157,7 +140,7 @@ vdat  dat  0 dc {half + 0.01} ac 1
   echo "tau_damp_$code = $&td"
   destroy all""")
     log = sim.run("banks", body, control)
-    figures = {key: [printed(log, f"{key}_{code}") for code in CODES]
+    figures = {key: [measured(log, f"{key}_{code}") for code in CODES]
                for key in ("r_loop", "r_damp", "c_loop", "c_damp", "tau_loop", "tau_damp")}
 
     # The model takes the delay as the first-order term of the phase, which
@@ -180,7 +163,7 @@ vtop top 0 dc 0 ac 1"""
     control = f"""ac lin 1 {F_FIT_HZ} {F_FIT_HZ}
 let c = imag(-i(vtop)) / (2 * pi * {F_FIT_HZ})
 echo "c_mim = $&c" """
-    return printed(sim.run("capacitor", body, control), "c_mim")
+    return measured(sim.run("capacitor", body, control), "c_mim")
 
 
 # ----------------------------------------------------------------------------
@@ -255,7 +238,7 @@ wrdata {name} gain input"""
     lag = -math.radians(at(np.degrees(np.unwrap(np.angle(gain))), F_FIT_HZ))
     p1, p2 = fit_two_poles(a0, magnitude, lag, F_FIT_HZ)
     c_in = at(admittance.imag, F_FIT_HZ) / (2 * math.pi * F_FIT_HZ)
-    return Opamp(a0=a0, gbw_hz=a0 * p1, p2_hz=p2, vos=printed(log, "offset"), c_in=c_in)
+    return Opamp(a0=a0, gbw_hz=a0 * p1, p2_hz=p2, vos=measured(log, "offset"), c_in=c_in)
 
 
 def fit_two_poles(a0: float, magnitude: float, lag: float, f: float) -> tuple[float, float]:

@@ -2,9 +2,10 @@
 # drift.py                      Held-code corner over temperature and supply
 # ============================================================================
 
+import argparse
 import sys
 
-from trim import TEMP, VDD, corner_at, search
+from trim import TEMP, VDD, add_options, configure_from, corner_at, search
 
 # name, temperature (C), supply (V)
 CONDITIONS = (
@@ -16,6 +17,10 @@ CONDITIONS = (
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description="held-code corner over temperature and supply")
+    add_options(parser)
+    setup = configure_from(parser.parse_args())
+
     strobes, readings, pins = search()
     code, f3db_test = readings[-1]
     reference = corner_at("closed", code, "closed")
@@ -24,10 +29,10 @@ def main() -> int:
     for name, temp, vdd in CONDITIONS:
         corners[name] = corner_at(f"closed_{name}", code, "closed", temp=temp, vdd=vdd)
         drift = (corners[name] / reference - 1) * 100
-        print(f"held code {code:03b} at {temp:g} C, {vdd:g} V: {corners[name]:.4f} MHz, "
+        print(f"held code {setup.bits(code)} at {temp:g} C, {vdd:g} V: {corners[name]:.4f} MHz, "
               f"{drift:+.2f}%")
 
-    print(f"held code {code:03b}, trimmed at {TEMP:g} C, {VDD:g} V")
+    print(f"held code {setup.bits(code)}, trimmed at {TEMP:g} C, {VDD:g} V")
     print(f"strobes = {len(strobes)}")
     print(f"done = {pins['done']}")
     print(f"out_of_range = {pins['oor']}")
@@ -36,6 +41,8 @@ def main() -> int:
     for name, _, _ in CONDITIONS:
         print(f"f3db_{name}_mhz = {corners[name]:.6g}")
         print(f"drift_{name}_pct = {(corners[name] / reference - 1) * 100:.6g}")
+    print(f"held_min_mhz = {min(corners.values()):.6g}")
+    print(f"held_max_mhz = {max(corners.values()):.6g}")
     return 0
 
 

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 import trim
-from trim import VDD, bench, dc_code, measured, run
+from trim import VDD, bench, dc_code, run
+from vantune.ngspice import measured
 from vantune.settle import error_at, final_value, settling_time
 from vantune.wrdata import read_wrdata
 

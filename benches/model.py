@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from blocks import CODES, BlockError, Simulator, code_loop, code_sources, write_block_parameters  # noqa: E402
 from vantune.response import corner  # noqa: E402
-from vantune.tester import MAX_STROBES, strobe_for  # noqa: E402
+from vantune.tester import strobe_for, strobe_limit  # noqa: E402
 from vantune.wrdata import read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -19,6 +19,7 @@ RUN = Path(os.environ["SIGNOFF_DIR"])
 SOURCES = [ROOT / "model" / "filter_model.sv", ROOT / "model" / "corner_meter.sv",
            ROOT / "benches" / "model_tb.sv"]
 CODE_START = 4
+WIDTH = 3
 
 
 # ----------------------------------------------------------------------------
@@ -58,7 +59,7 @@ def model_corners(parameters: Path) -> list[float]:
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameters}"],
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (RUN / "model_tb.log").write_text(log)
     if result.returncode != 0 or "FATAL" in log.upper():
@@ -81,7 +82,7 @@ def model_corners(parameters: Path) -> list[float]:
 def searched_code(corners: list[float]) -> tuple[int, str]:
     """Code where the tester stops, and why: in window, out of range, or strobe limit."""
     code = CODE_START
-    for _ in range(MAX_STROBES):
+    for _ in range(strobe_limit(WIDTH)):
         strobe = strobe_for(corners[code] * 1e6)
         if strobe == "too_high":
             if code == 7:

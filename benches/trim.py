@@ -4,12 +4,14 @@
 
 import argparse
 import os
-import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from vantune import ngspice
+from vantune.ngspice import measured
 from vantune.response import corner
-from vantune.tester import MAX_STROBES, strobe_for
+from vantune.tester import GUARDED, Window, parse_window, strobe_limit
 from vantune.thd import thd_db
 from vantune.wrdata import read_wrdata
 
@@ -19,19 +21,12 @@ HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 TEMP = float(os.environ["SIGNOFF_TEMP"])
-COSIM = ROOT / "build" / "cosim" / "trim_search_cosim.vvp"
 
 THD_F0_HZ = 100e3
 THD_VPPD = 1.0
 
-# search logic
-STROBES    = ("too_high", "too_low")
-CODE_RESET = 0b100
-CODE_MAX   = 0b111
-CODE_MIN   = 0b000
-INPUTS     = ("clk", "rst_n", "test_mode", "too_high", "too_low",
-              "code_in0", "code_in1", "code_in2", "code_load")
-OUTPUTS    = ("c0", "c1", "c2", "done", "oor")
+STROBES  = ("too_high", "too_low")
+CODE_MIN = 0
 
 # tester, firmware and transient timing (ns)
 CLOCK_NS  = 20.0
@@ -42,6 +37,96 @@ STROBE_NS = 4 * CLOCK_NS
 LOAD_NS   = 2 * CLOCK_NS
 HOLD_NS   = 4 * CLOCK_NS
 STEP_NS   = 1.0
+
+
+# ----------------------------------------------------------------------------
+# Products
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Product:
+    cell: str
+    network: str
+    filter: str
+    logic: str
+    width: int
+
+
+PRODUCTS = {
+    "second": Product("filter",  "network.sp",  "filter.sp",  "trim_search_cosim",  3),
+    "third":  Product("filter3", "network3.sp", "filter3.sp", "trim_search4_cosim", 4),
+}
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Product, bank width and tester window of one bench run."""
+
+    product: Product
+    width: int
+    window: Window
+
+    @property
+    def code_reset(self) -> int:
+        return 1 << (self.width - 1)
+
+    @property
+    def code_max(self) -> int:
+        return (1 << self.width) - 1
+
+    @property
+    def max_strobes(self) -> int:
+        return strobe_limit(self.width)
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        codes = tuple(f"code_in{bit}" for bit in range(self.width))
+        return ("clk", "rst_n", "test_mode", *STROBES, *codes, "code_load")
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return (*self.code_pins, "done", "oor")
+
+    @property
+    def code_pins(self) -> tuple[str, ...]:
+        return tuple(f"c{bit}" for bit in range(self.width))
+
+    @property
+    def cosim(self) -> Path:
+        return ROOT / "build" / "cosim" / f"{self.product.logic}.vvp"
+
+    def bits(self, code: int) -> str:
+        return f"{code:0{self.width}b}"
+
+
+SETUP = Setup(PRODUCTS["second"], PRODUCTS["second"].width, GUARDED)
+
+
+def configure(product: str = "second", width: int | None = None,
+              window: Window = GUARDED) -> Setup:
+    """Set the product, width and window that every step below uses."""
+    global SETUP
+    if product not in PRODUCTS:
+        raise ValueError(f"unknown product {product!r}; known products: {', '.join(PRODUCTS)}")
+    chosen = PRODUCTS[product]
+    width = chosen.width if width is None else width
+    if width != chosen.width:
+        raise ValueError(f"the {product}-order filter has {chosen.width} code bits, not {width}")
+    SETUP = Setup(chosen, width, window)
+    return SETUP
+
+
+def add_options(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--product", choices=tuple(PRODUCTS), default="second",
+                        help="filter order (default second)")
+    parser.add_argument("--width", type=int,
+                        help="code bits (default 3 for second, 4 for third)")
+    parser.add_argument("--window", type=parse_window, default=GUARDED, metavar="LOW,HIGH",
+                        help="tester window in MHz (default the guarded window)")
+
+
+def configure_from(arguments: argparse.Namespace) -> Setup:
+    return configure(arguments.product, arguments.width, arguments.window)
 
 
 # ----------------------------------------------------------------------------
@@ -72,14 +157,15 @@ def bench(code_lines: str, test_mode: str, adc_on: bool, source: str,
     if sampler is None:
         sampler = (f"vadc  adc_g  0 {vdd if adc_on else 0}\n"
                    f"vadcn adc_gn 0 {0 if adc_on else vdd}")
+    product, codes = SETUP.product, " ".join(SETUP.code_pins)
     return f"""
 .include {header}
 .include {NETLIST}
-.include {ROOT}/spice/network.sp
-.include {ROOT}/spice/filter.sp
+.include {ROOT}/spice/{product.network}
+.include {ROOT}/spice/{product.filter}
 .include {ROOT}/benches/fixture.sp
 
-xdut inp inn outp outn ibias tm c0 c1 c2 atb0 atb1 atb2 atb3 vdd 0 filter
+xdut inp inn outp outn ibias tm {codes} atb0 atb1 atb2 atb3 vdd 0 {product.cell}
 xsur sp sn inp inn outp outn ibias atb0 atb1 atb2 atb3 adc_g adc_gn vdd surround
 
 vdd   vdd 0 {vdd}
@@ -100,7 +186,8 @@ def ac_source(vdd: float = VDD) -> str:
 
 
 def dc_code(code: int, vdd: float = VDD) -> str:
-    return "\n".join(f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(3))
+    return "\n".join(f"vc{bit} c{bit} 0 {vdd if code >> bit & 1 else 0}"
+                     for bit in range(SETUP.width))
 
 
 def header_at(name: str, temp: float, vdd: float) -> str:
@@ -123,28 +210,7 @@ def header_at(name: str, temp: float, vdd: float) -> str:
 
 
 def run(name: str, text: str) -> str:
-    deck = RUN / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (RUN / f"{name}.log").write_text(log)
-    # A d_cosim that cannot load its design only warns and holds its outputs
-    # low, so those warnings fail the run too.
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "unable to open" in line.lower() or "mismatched" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{name}: ngspice failed: {(failed or [log[-400:]])[0]}")
-    return log
-
-
-def measured(log: str, name: str) -> float:
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise RuntimeError(f"measure {name} missing from the ngspice log")
+    return ngspice.run(RUN, name, text)
 
 
 # ----------------------------------------------------------------------------
@@ -152,20 +218,21 @@ def measured(log: str, name: str) -> float:
 # ----------------------------------------------------------------------------
 
 def next_strobe(f3db_mhz: float) -> str | None:
-    """Strobe for a test-mode corner, or None inside the tester's guarded window."""
-    return strobe_for(f3db_mhz * 1e6)
+    """Strobe for a test-mode corner, or None inside the tester's window."""
+    return SETUP.window.strobe_for(f3db_mhz * 1e6)
 
 
 def step_code(code: int, out_of_range: int, strobe: str, rising: bool) -> tuple[int, int]:
     """Code and out_of_range after one strobe."""
     if strobe not in STROBES:
         raise ValueError(f"unknown strobe {strobe!r}")
-    if not CODE_MIN <= code <= CODE_MAX:
-        raise ValueError(f"code {code} outside {CODE_MIN:03b} to {CODE_MAX:03b}")
+    if not CODE_MIN <= code <= SETUP.code_max:
+        raise ValueError(f"code {code} outside {SETUP.bits(CODE_MIN)} to "
+                         f"{SETUP.bits(SETUP.code_max)}")
     if out_of_range or not rising:
         return code, out_of_range
     if strobe == "too_high":
-        return (code, 1) if code == CODE_MAX else (code + 1, 0)
+        return (code, 1) if code == SETUP.code_max else (code + 1, 0)
     return (code, 1) if code == CODE_MIN else (code - 1, 0)
 
 
@@ -175,7 +242,7 @@ def search_steps(strobes: list[str], release: bool = True) -> list[tuple[int, in
     A held strobe gives no new rising edge, so the repeat of a held strobe
     does not step.
     """
-    steps = [(CODE_RESET, 0)]
+    steps = [(SETUP.code_reset, 0)]
     previous = None
     for strobe in strobes:
         rising = release or strobe != previous
@@ -189,7 +256,7 @@ def expected_reads(strobes: list[str], reload: int,
     """Code, out_of_range and done at every pin read of the sequence.
 
     done is clear while a strobe is high or out_of_range is set. The exit
-    holds the flags, and reset clears them, with code 100 until the reload.
+    holds the flags, and reset clears them, with the reset code until the reload.
     """
     steps = search_steps(strobes, release)
     reads = [(*steps[0], 1)]
@@ -199,7 +266,7 @@ def expected_reads(strobes: list[str], reload: int,
         reads.append((code, out_of_range, 0 if held else 1 - out_of_range))
     code, out_of_range = steps[-1]
     reads.append((code, out_of_range, 1 - out_of_range))
-    reads.append((CODE_RESET, 0, 0))
+    reads.append((SETUP.code_reset, 0, 0))
     reads.append((reload, 0, 0))
     return reads
 
@@ -219,12 +286,13 @@ def sequence(strobes: list[str], reload: int,
     for strobe in strobes:
         if strobe not in STROBES:
             raise ValueError(f"unknown strobe {strobe!r}")
-    if not CODE_MIN <= reload <= CODE_MAX:
-        raise ValueError(f"reload code {reload} outside {CODE_MIN:03b} to {CODE_MAX:03b}")
+    if not CODE_MIN <= reload <= SETUP.code_max:
+        raise ValueError(f"reload code {reload} outside {SETUP.bits(CODE_MIN)} to "
+                         f"{SETUP.bits(SETUP.code_max)}")
 
     # Inputs change on a falling clock edge, half a period from the sampling
     # edge, and pins are read one clock before the next input change.
-    events = {key: [] for key in INPUTS[1:]}
+    events = {key: [] for key in SETUP.inputs[1:]}
     reads = []
 
     # reset and test-mode entry
@@ -255,7 +323,7 @@ def sequence(strobes: list[str], reload: int,
     reads.append(("reset", time - 2 * CLOCK_NS))
 
     # reload at the firmware's minimum timing
-    for bit in range(3):
+    for bit in range(SETUP.width):
         if reload >> bit & 1:
             events[f"code_in{bit}"] += [(time - CLOCK_NS, 1), (time + HOLD_NS, 0)]
     events["code_load"] += [(time, 1), (time + LOAD_NS, 0)]
@@ -297,24 +365,27 @@ def check_pins(reads: list[tuple[str, float]], pins: list[dict],
         raise RuntimeError(f"{len(pins)} pin reads for {len(expected)} expected steps")
     for (step, _), read, (code, out_of_range, done) in zip(reads, pins, expected):
         if (read["code"], read["oor"], read["done"]) != (code, out_of_range, done):
-            raise RuntimeError(f"{step}: pins read code {read['code']:03b}, out_of_range "
-                               f"{read['oor']}, done {read['done']}, expected code {code:03b}, "
+            raise RuntimeError(f"{step}: pins read code {SETUP.bits(read['code'])}, "
+                               f"out_of_range {read['oor']}, done {read['done']}, "
+                               f"expected code {SETUP.bits(code)}, "
                                f"out_of_range {out_of_range}, done {done}")
 
 
 # ngspice lowercases d_cosim's sim_args, so the image is handed over by a
 # lowercase name in the run folder, whatever the checkout's path.
-COSIM_LINK = "trim_search_cosim.vvp"
+def cosim_link() -> str:
+    return SETUP.cosim.name.lower()
 
 
 def link_cosim() -> None:
-    if not COSIM.exists():
-        raise RuntimeError(f"{COSIM} is missing; run make first")
-    link = RUN / COSIM_LINK
-    if link.is_symlink() and link.resolve() == COSIM.resolve():
+    cosim = SETUP.cosim
+    if not cosim.exists():
+        raise RuntimeError(f"{cosim} is missing; run make first")
+    link = RUN / cosim_link()
+    if link.is_symlink() and link.resolve() == cosim.resolve():
         return
     link.unlink(missing_ok=True)
-    link.symlink_to(COSIM.resolve())
+    link.symlink_to(cosim.resolve())
 
 
 def logic_run(name: str, strobes: list[str], reload: int,
@@ -324,13 +395,14 @@ def logic_run(name: str, strobes: list[str], reload: int,
     events, reads, stop = sequence(strobes, reload, release)
     sources = [f"vclk clk 0 pulse(0 {VDD} {CLOCK_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
                f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)"]
-    sources += [pwl(f"v{key}", key, events[key]) for key in INPUTS[1:]]
-    bridged_in = " ".join(f"d_{key}" for key in INPUTS)
-    bridged_out = " ".join(f"d_{key}" for key in OUTPUTS)
+    inputs, outputs = SETUP.inputs, SETUP.outputs
+    sources += [pwl(f"v{key}", key, events[key]) for key in inputs[1:]]
+    bridged_in = " ".join(f"d_{key}" for key in inputs)
+    bridged_out = " ".join(f"d_{key}" for key in outputs)
 
     # d_cosim lists run from the most significant bit of the wrapper's vectors
-    digital_in = " ".join(f"d_{key}" for key in reversed(INPUTS))
-    digital_out = " ".join(f"d_{key}" for key in reversed(OUTPUTS))
+    digital_in = " ".join(f"d_{key}" for key in reversed(inputs))
+    digital_out = " ".join(f"d_{key}" for key in reversed(outputs))
     text = f"""trim {name}: search logic in the loop
 {bench("", "", adc_on=False, source=quiet_source())}
 * the test-mode line of the filter follows the logic's input pin
@@ -342,10 +414,10 @@ vtmlink tm test_mode 0
 * search logic
 .model to_digital adc_bridge(in_low={0.3 * VDD} in_high={0.7 * VDD})
 .model to_analog dac_bridge(out_low=0 out_high={VDD} t_rise=0.3n t_fall=0.3n)
-.model search d_cosim(simulation="ivlng" sim_args=["{COSIM_LINK}"])
-abridge_in [{" ".join(INPUTS)}] [{bridged_in}] to_digital
+.model search d_cosim(simulation="ivlng" sim_args=["{cosim_link()}"])
+abridge_in [{" ".join(inputs)}] [{bridged_in}] to_digital
 alogic [{digital_in}] [{digital_out}] search
-abridge_out [{bridged_out}] [{" ".join(OUTPUTS)}] to_analog
+abridge_out [{bridged_out}] [{" ".join(outputs)}] to_analog
 rdone done 0 100k
 roor oor 0 100k
 
@@ -354,15 +426,15 @@ set num_threads=1
 tran {STEP_NS}n {stop}n
 """
     for index, (_, time) in enumerate(reads):
-        for key in OUTPUTS:
+        for key in outputs:
             text += f"meas tran {key}_{index} find v({key}) at={time}n\n"
     text += ".endc\n.end\n"
     log = run(name, text)
 
     pins = []
     for index, (step, _) in enumerate(reads):
-        read = {key: level(measured(log, f"{key}_{index}"), key, step) for key in OUTPUTS}
-        read["code"] = read["c0"] + 2 * read["c1"] + 4 * read["c2"]
+        read = {key: level(measured(log, f"{key}_{index}"), key, step) for key in outputs}
+        read["code"] = sum(read[pin] << bit for bit, pin in enumerate(SETUP.code_pins))
         pins.append(read)
     points = next((line.split(":")[1].strip() for line in log.splitlines()
                    if line.startswith("No. of Data Rows")), "unknown")
@@ -374,7 +446,7 @@ def verify(strobes: list[str], code: int, release: bool = True) -> dict:
     """Tester sequence on the logic; code pins checked after entry, each strobe, exit and reset."""
     reads, pins = logic_run("logic", strobes, code, release)
     for (step, _), read in zip(reads, pins):
-        print(f"pins after {step}: code {read['code']:03b}, done {read['done']}, "
+        print(f"pins after {step}: code {SETUP.bits(read['code'])}, done {read['done']}, "
               f"out_of_range {read['oor']}")
     check_pins(reads, pins, expected_reads(strobes, code, release))
     searched = pins[len(strobes)]
@@ -394,7 +466,7 @@ def corner_at(name: str, code: int, mode: str, temp: float = TEMP, vdd: float = 
         raise ValueError("the tester drives the test bus in test mode")
     ratio = "(v(xsur.t2) - v(xsur.t3)) / (v(xsur.t0) - v(xsur.t1))" if test else \
         "(v(outp) - v(outn)) / (v(inp) - v(inn))"
-    header, title = HEADER, f"trim {name}: corner at code {code:03b}, {mode}"
+    header, title = HEADER, f"trim {name}: corner at code {SETUP.bits(code)}, {mode}"
     if (temp, vdd) != (TEMP, VDD):
         header = header_at(name, temp, vdd)
         title += f", {temp:g} C, {vdd:g} V"
@@ -421,7 +493,7 @@ wrdata {name} h
 
 def thd_at(code: int, vppd: float = THD_VPPD, bus: str = "float", name: str = "thd") -> float:
     """THD at 100 kHz and vppd at the output, normal mode, ADC switch closed."""
-    gain_text = f"""trim gain: passband gain at code {code:03b}, test bus {bus}
+    gain_text = f"""trim gain: passband gain at code {SETUP.bits(code)}, test bus {bus}
 {bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=ac_source(), bus=bus)}
 .control
 set num_threads=1
@@ -438,7 +510,7 @@ print g
     stop_ns = settle_ns + 2 * period_ns
     source = (f"vsp sp 0 sin({VDD / 2} {amplitude} {THD_F0_HZ})\n"
               f"vsn sn 0 sin({VDD / 2} {-amplitude} {THD_F0_HZ})")
-    text = f"""trim {name}: distortion at code {code:03b}, {vppd:g} Vppd, test bus {bus}
+    text = f"""trim {name}: distortion at code {SETUP.bits(code)}, {vppd:g} Vppd, test bus {bus}
 {bench(dc_code(code), "vtm tm 0 0", adc_on=True, source=source, bus=bus)}
 .options reltol=1e-5 vntol=1e-7
 .control
@@ -462,16 +534,16 @@ wrdata {name} v(outp) v(outn)
 # ----------------------------------------------------------------------------
 
 def ac_search(release: bool = True) -> tuple[list[str], list[tuple[int, float]]]:
-    """Tester loop from code 100 by AC; the strobes sent and (code, corner) per step."""
+    """Tester loop from the reset code by AC; the strobes sent and (code, corner) per step."""
     strobes = []
     readings = []
     while True:
         code, out_of_range = search_steps(strobes, release)[-1]
         f3db = corner_at(f"test{len(strobes)}", code, "test")
         readings.append((code, f3db))
-        print(f"step {len(strobes)}: code {code:03b}, test-mode corner {f3db:.4f} MHz")
+        print(f"step {len(strobes)}: code {SETUP.bits(code)}, test-mode corner {f3db:.4f} MHz")
         strobe = next_strobe(f3db)
-        if strobe is None or out_of_range or len(strobes) == MAX_STROBES:
+        if strobe is None or out_of_range or len(strobes) == SETUP.max_strobes:
             break
         strobes.append(strobe)
     return strobes, readings
@@ -507,11 +579,11 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
     if distortion:
         thd = {bus: thd_at(pins["reload"], bus=bus, name=f"thd_bus_{bus}") for bus in BUS_STATES}
     for bus, value in thd.items():
-        print(f"THD at code {pins['reload']:03b}, test bus {bus}: {value:.2f} dB")
+        print(f"THD at code {SETUP.bits(pins['reload'])}, test bus {bus}: {value:.2f} dB")
 
     # Codes are printed as bits in a plain line, because every "name = number"
     # line is read as a figure and 100 would read as one hundred.
-    print(f"searched code {code:03b}, reloaded code {pins['reload']:03b}")
+    print(f"searched code {SETUP.bits(code)}, reloaded code {SETUP.bits(pins['reload'])}")
     print(f"strobes = {len(strobes)}")
     print(f"done = {pins['done']}")
     print(f"out_of_range = {pins['oor']}")
@@ -532,7 +604,9 @@ def main() -> int:
                         help="leave a strobe high while the next step needs the same one")
     parser.add_argument("--without-thd", action="store_true",
                         help="leave out the distortion runs, where no row reads THD")
+    add_options(parser)
     arguments = parser.parse_args()
+    configure_from(arguments)
     report(*search(not arguments.hold), distortion=not arguments.without_thd)
     return 0
 

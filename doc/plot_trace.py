@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from vantune.tester import STROBE_HIGH_HZ, STROBE_LOW_HZ
+from vantune.tester import GUARDED
 
 CORNERS = ("ss_cold", "ff_cold")
 STEP = re.compile(r"^step (\d+): code ([01]{3}), test-mode corner ([0-9.]+) MHz$")
@@ -34,7 +34,7 @@ def main(run: Path, output: Path, label: str) -> None:
         numbers = [step for step, _, _ in trace]
         axes[0].plot(numbers, [f3db for _, _, f3db in trace], marker=marker, label=corner)
         axes[1].plot(numbers, [code for _, code, _ in trace], marker=marker, label=corner)
-    axes[0].axhspan(STROBE_LOW_HZ / 1e6, STROBE_HIGH_HZ / 1e6, color="0.85", label="strobe window")
+    axes[0].axhspan(GUARDED.low_hz / 1e6, GUARDED.high_hz / 1e6, color="0.85", label="strobe window")
     axes[0].set_ylabel("corner on the test bus (MHz)")
     axes[1].set_ylabel("code")
     axes[1].set_yticks(range(8), [f"{code:03b}" for code in range(8)])

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -48,6 +49,17 @@ def trim(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(value))
     path = Path(__file__).parent.parent / "benches" / "trim.py"
     spec = importlib.util.spec_from_file_location("trim", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def drift(trim, monkeypatch):
+    """benches/drift.py as a module, importing the trim fixture's module."""
+    monkeypatch.setitem(sys.modules, "trim", trim)
+    path = Path(__file__).parent.parent / "benches" / "drift.py"
+    spec = importlib.util.spec_from_file_location("drift", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

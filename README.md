@@ -619,6 +619,26 @@ configurations run side by side, the filter's on five of every eight cores,
 its crossings' on the rest and each drawn block's own on one, so that no
 more large simulations run at once than there are cores.
 
+The trim and drift benches serve both products of the filter. Their
+options are listed in the next table.
+
+| Option | Values | Default |
+|--------|--------|---------|
+| --product | second or third | second |
+| --width | code bits of the product's bank | 3 for second, 4 for third |
+| --window | LOW,HIGH in MHz | 1.4415,1.7582 (guarded window) |
+
+The third-order product includes spice/network3.sp and spice/filter3.sp,
+starts its search at code 1000 and runs build/cosim/trim_search4_cosim.vvp
+in the loop. Its tester may also trim once at room temperature with the
+window of 1.54 to 1.70 MHz (TRIM_ONCE in vantune/tester.py). The tester
+gives up on a die after 2^width + 1 strobes, which is 9 for three bits and
+17 for four. The drift bench also prints the lowest and highest corner of
+the four held conditions (held_min_mhz and held_max_mhz). Every command
+bench runs ngspice through vantune/ngspice.py, which fails a run on a
+non-zero exit, an error line, an interrupted simulation, a file that
+cannot be opened, a mismatch warning of d_cosim or a missing measure.
+
 ```
 make model CORNER=ss_cold   # model against the transistors at one corner
 make flow                   # stock OpenROAD flow on trim_search
@@ -706,7 +726,7 @@ with a 4-bit bank is later work.
 | model/ | the real-number model of the filter and its corner meter |
 | flow/ | the stock-flow settings, constraints and timing script of trim_search |
 | benches/ | ngspice decks, the command benches, the fixture and the post scripts |
-| vantune/ | corner, THD, phase-margin and gain-margin extractors, and the finger merge of the extractions |
+| vantune/ | corner, THD, phase-margin and gain-margin extractors, the finger merge of the extractions, the ngspice runner and the tester's windows |
 | tests/ | Python tests, the logic benches, cases and planted faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | sweeps/ | the configurations of the crossing, distortion, drift and holding-tester runs outside CI |
