@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from helpers import CASES, edit_line, figures, write_ac
-from vantune.response import ResponseError, corner, f3db_hz, peaking_db
+from vantune.response import ResponseError, attenuation_db, corner, f3db_hz, peaking_db
 from vantune.wrdata import read_wrdata
 
 SWEEP = np.logspace(4, 8, 801)
@@ -147,6 +147,32 @@ def test_non_finite_response(bad):
 
 
 # ----------------------------------------------------------------------------
+# Loss at a multiple of the corner
+# ----------------------------------------------------------------------------
+
+def third_order(frequency, corner_hz):
+    x = 1j * frequency / corner_hz
+    return 1.0 / ((1.0 + x) * (1.0 + x + x**2))
+
+
+def test_loss_of_third_order_butterworth():
+    # |H(2 f0)|^2 = 1 / (1 + 2^6), so the loss is 10 log10(65) = 18.129 dB
+    response = third_order(SWEEP, 1.6e6)
+    assert f3db_hz(SWEEP, response) == pytest.approx(1.6e6, rel=1e-3)
+    assert attenuation_db(SWEEP, response, 3.2e6) == pytest.approx(18.129, abs=0.01)
+
+
+def test_loss_of_second_order_butterworth():
+    # 10 log10(1 + 2^4) = 12.304 dB
+    assert attenuation_db(SWEEP, BUTTERWORTH, 3.2e6) == pytest.approx(12.304, abs=0.01)
+
+
+def test_loss_outside_the_sweep_is_refused():
+    with pytest.raises(ResponseError, match="outside the sweep"):
+        attenuation_db(SHORT_SWEEP, SHORT_LOW_PASS, 3.2e6)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -165,6 +191,13 @@ def test_command_reports_megahertz_and_peaking(tmp_path, run):
     values = figures(out)
     assert values["f3db_code100_mhz"] == pytest.approx(2.035231, rel=1e-3)
     assert values["peak_code100_db"] == pytest.approx(1.249387, abs=2e-3)
+
+
+def test_command_prints_loss_at_twice_the_corner(tmp_path, run):
+    path = write_ac(tmp_path / "third.txt", SWEEP, third_order(SWEEP, 1.6e6), "h")
+    status, out, _ = run(["response", str(path), "1000", "--loss-at", "2"])
+    assert status == 0
+    assert figures(out)["loss_1000_db"] == pytest.approx(18.129, abs=0.01)
 
 
 def test_command_garbled_file(tmp_path, refused):

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 
 from vantune.loop import LoopError, gain_margin_db, phase_margin_deg, worst
-from vantune.response import corner
+from vantune.response import attenuation_db, corner
 from vantune.thd import thd_db
 from vantune.wrdata import Wrdata, read_wrdata
 
@@ -69,10 +69,14 @@ def _response(arguments) -> list[str]:
     (ratio,) = data.vectors.values()
 
     result = corner(data.scale, ratio)
-    return [
+    figures = [
         _figure(f"f3db_{arguments.label}_mhz", result.f3db_hz / 1e6),
         _figure(f"peak_{arguments.label}_db", result.peak_db),
     ]
+    if arguments.loss_at is not None:
+        loss = attenuation_db(data.scale, ratio, arguments.loss_at * result.f3db_hz)
+        figures.append(_figure(f"loss_{arguments.label}_db", loss))
+    return figures
 
 
 def _thd(arguments) -> list[str]:
@@ -130,6 +134,8 @@ def _parser() -> argparse.ArgumentParser:
     response = commands.add_parser("response", help="-3 dB frequency and peaking of an AC ratio")
     response.add_argument("file", help="wrdata file with frequency and one complex vector")
     response.add_argument("label", help="label placed in the figure names")
+    response.add_argument("--loss-at", type=float, metavar="MULTIPLE",
+                          help="also print the loss at this multiple of the corner")
     response.set_defaults(handler=_response)
 
     thd = commands.add_parser("thd", help="THD of a linearized transient")

@@ -71,5 +71,17 @@ def peaking_db(frequency, response) -> float:
     return max(0.0, 20.0 * math.log10(magnitude.max() / magnitude[0]))
 
 
+def attenuation_db(frequency, response, at_hz: float) -> float:
+    """Loss at at_hz relative to |H(f_lowest)|, in dB, interpolated in log f and dB."""
+    frequency, magnitude = _magnitude(frequency, response)
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise ResponseError(f"{at_hz:g} Hz lies outside the sweep, {frequency[0]:g} Hz to "
+                            f"{frequency[-1]:g} Hz")
+    if np.any(magnitude == 0.0):
+        raise ResponseError("response is zero inside the sweep, so no loss in dB exists")
+    level = np.interp(math.log10(at_hz), np.log10(frequency), 20.0 * np.log10(magnitude))
+    return 20.0 * math.log10(magnitude[0]) - float(level)
+
+
 def corner(frequency, response) -> Corner:
     return Corner(f3db_hz=f3db_hz(frequency, response), peak_db=peaking_db(frequency, response))
