@@ -107,7 +107,7 @@ pytest: install
 # own run folder first, and a fault run copies the whole build folder. The
 # filter and its crossings share the cores, so no more simulators run at
 # once than there are cores, because a stability run takes about 2.7 GB.
-RUNS  := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(CONFIGS)))
+RUNS  := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml %.cells.toml %.rows.toml,$(CONFIGS)))
 CORES := $(shell nproc)
 SHARE_vantune   := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
 SHARE_crossings := $(shell echo $$(( $(CORES) > $(SHARE_vantune) ? $(CORES) - $(SHARE_vantune) : 1 )))

@@ -1,6 +1,6 @@
-ac: third order, corner, peaking and loss at codes 0000, 1000 and 1111
+ac: third order, response at all sixteen codes
 * ============================================================================
-* ac.sp                         Third-order corner, peaking and loss
+* ac.sp                         Third-order response at every code
 * ============================================================================
 
 .include spice/network3.sp
@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 op
 set vhi = $&v(vdd)
-foreach code 0 8 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc0 dc = ($code % 2) * $vhi
   alter vc1 dc = (floor($code / 2) % 2) * $vhi
   alter vc2 dc = (floor($code / 4) % 2) * $vhi
