@@ -10,7 +10,7 @@ from pathlib import Path
 
 from vantune import ngspice
 from vantune.ngspice import measured
-from vantune.response import corner
+from vantune.response import attenuation_db, corner
 from vantune.tester import GUARDED, Window, parse_window, strobe_limit
 from vantune.thd import thd_db
 from vantune.wrdata import read_wrdata
@@ -491,6 +491,13 @@ wrdata {name} h
     return corner(data.scale, ratio_values).f3db_hz / 1e6
 
 
+def loss_at(name: str, f_mhz: float) -> float:
+    """Loss in dB at f_mhz in a sweep that corner_at left."""
+    data = read_wrdata(RUN / name)
+    (_, ratio_values), = data.vectors.items()
+    return attenuation_db(data.scale, ratio_values, f_mhz * 1e6)
+
+
 def thd_at(code: int, vppd: float = THD_VPPD, bus: str = "float", name: str = "thd") -> float:
     """THD at 100 kHz and vppd at the output, normal mode, ADC switch closed."""
     gain_text = f"""trim gain: passband gain at code {SETUP.bits(code)}, test bus {bus}
@@ -572,6 +579,8 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
             normal[mode, bus] = corner_at(name, pins["reload"], mode, bus=bus)
             print(f"normal mode, sampler {mode}, test bus {bus}: {normal[mode, bus]:.6f} MHz")
     worst = max(normal.values(), key=lambda value: abs(value - 1.6))
+    loss = min(loss_at(mode if bus == "float" else f"{mode}_bus_{bus}", 2 * value)
+               for (mode, bus), value in normal.items())
     difference = max(abs(value - f3db_test) for value in normal.values()) / f3db_test * 100
     bus_shift = max(abs(normal[mode, bus] / normal[mode, "float"] - 1) * 100
                     for mode, bus in normal)
@@ -594,6 +603,7 @@ def report(strobes: list[str], readings: list[tuple[int, float]], pins: dict,
     print(f"f3db_mhz = {worst:.6g}")
     print(f"mode_diff_pct = {difference:.6g}")
     print(f"bus_shift_pct = {bus_shift:.6g}")
+    print(f"loss_2x_db = {loss:.6g}")
     if thd:
         print(f"thd_db = {max(thd.values()):.6g}")
 
