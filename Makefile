@@ -29,11 +29,16 @@ all: cosim synth
 
 # ---------------------------------------------------------------- logic ---
 
-cosim: build/cosim/trim_search_cosim.vvp
+cosim: build/cosim/trim_search_cosim.vvp build/cosim/trim_search4_cosim.vvp
 
 build/cosim/trim_search_cosim.vvp: $(RTL) rtl/trim_search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s trim_search_cosim $^
+
+# The 4-bit bank of the third-order filter
+build/cosim/trim_search4_cosim.vvp: $(RTL) rtl/trim_search_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s trim_search_cosim -Ptrim_search_cosim.WIDTH=4 $^
 
 synth: build/synth/trim_search.v
 

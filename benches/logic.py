@@ -17,11 +17,15 @@ from vantune.tester import ROW_HIGH_HZ, ROW_LOW_HZ, plusargs
 BENCH_SOURCES = ["rtl/trim_search.sv", "model/filter_model.sv", "model/corner_meter.sv",
                  "tests/logic/trim_search_tester.sv", "tests/logic/trim_search_bench.sv"]
 RESET_SOURCES = ["rtl/trim_search.sv", "tests/logic/trim_search_reset.sv"]
+DIRECTED_SOURCES = ["rtl/trim_search.sv", "tests/logic/trim_search_directed.sv"]
 BENCH_FIGURES = ["draws", "landed", "checks", "failures"]
+DIRECTED_FIGURES = ["checks", "failures"]
 RESET_FIGURES = ["reset_checks", "reset_unknown"]
 CORNER_HEADER = "# draw corner_100_hz code corner_hz landed"
 
 DRAWS = 200
+MODEL_WIDTH = 3
+WIDTHS = [3, 4]
 DRAWS_PER_JOB = 10
 WORKERS = min(8, os.cpu_count() or 1)
 
@@ -35,9 +39,10 @@ class Job:
     corners: Path | None = None
 
 
-def build(run: Path, top: str, sources: list[str]) -> Path:
+def build(run: Path, top: str, sources: list[str], width: int | None = None) -> Path:
     image = run / f"{top}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources],
+    width_option = [] if width is None else [f"-P{top}.WIDTH={width}"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, *width_option, "-o", str(image), *sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{top}: iverilog failed:\n{result.stdout}{result.stderr}")
@@ -125,7 +130,10 @@ def merge_corners(jobs: list[Job], output: Path, draws: int) -> None:
 
 def options(argv: list[str]) -> argparse.Namespace:
     parser = argparse.ArgumentParser(description="Trim search bench around the model, and reset test")
-    parser.add_argument("--draws", type=int, default=DRAWS, help="die draws (default %(default)s)")
+    parser.add_argument("--width", type=int, default=MODEL_WIDTH, choices=WIDTHS,
+                        help="code width; the model and its die draws run at width 3 only "
+                             "(default %(default)s)")
+    parser.add_argument("--draws", type=int, help=f"die draws (default {DRAWS})")
     parser.add_argument("--parameters", type=Path,
                         help="model parameters from an earlier run; the block simulations are skipped")
     parser.add_argument("--corners", type=Path, help="corner file (default RUN/corners.txt)")
@@ -135,15 +143,39 @@ def options(argv: list[str]) -> argparse.Namespace:
         if "SIGNOFF_DIR" not in os.environ:
             parser.error("no --out and no SIGNOFF_DIR")
         args.out = Path(os.environ["SIGNOFF_DIR"])
-    if args.draws < 1:
+    if args.width != MODEL_WIDTH:
+        given = [name for name in ("draws", "parameters", "corners") if getattr(args, name) is not None]
+        if given:
+            parser.error(f"--width {args.width} runs no model, so --{given[0]} has no use")
+    elif args.draws is None:
+        args.draws = DRAWS
+    if args.draws is not None and args.draws < 1:
         parser.error(f"--draws {args.draws}")
     return args
+
+
+# Without the model only the directed bench and the reset test run, and the
+# figures that the model gives are left out.
+def run_directed(run: Path, width: int) -> int:
+    directed = build(run, "trim_search_directed", DIRECTED_SOURCES, width)
+    reset = build(run, "trim_search_reset", RESET_SOURCES, width)
+    jobs = [Job("directed", directed, [], DIRECTED_FIGURES), Job("reset", reset, [], RESET_FIGURES)]
+    results = dict(zip((job.name for job in jobs), run_jobs(run, jobs)))
+    print(f"directed bench and reset test at width {width}")
+    for name in DIRECTED_FIGURES:
+        print(f"{name} = {results['directed'][name]}")
+    for name in RESET_FIGURES:
+        print(f"{name} = {results['reset'][name]}")
+    return 0
 
 
 def main(argv: list[str]) -> int:
     args = options(argv)
     run = args.out.resolve()
     run.mkdir(parents=True, exist_ok=True)
+    if args.width != MODEL_WIDTH:
+        return run_directed(run, args.width)
+
     if args.parameters is None:
         parameters = write_block_parameters(run)
     elif args.parameters.is_file():
@@ -152,9 +184,10 @@ def main(argv: list[str]) -> int:
         raise RuntimeError(f"no parameter file {args.parameters}")
 
     bench = build(run, "trim_search_bench", BENCH_SOURCES)
-    reset = build(run, "trim_search_reset", RESET_SOURCES)
+    reset = build(run, "trim_search_reset", RESET_SOURCES, MODEL_WIDTH)
+    directed = build(run, "trim_search_directed", DIRECTED_SOURCES, MODEL_WIDTH)
     jobs = bench_jobs(run, bench, parameters, args.draws)
-    jobs.insert(1, Job("reset", reset, [], RESET_FIGURES))
+    jobs[1:1] = [Job("reset", reset, [], RESET_FIGURES), Job("directed", directed, [], DIRECTED_FIGURES)]
     results = dict(zip((job.name for job in jobs), run_jobs(run, jobs)))
     merge_corners(jobs, args.corners or run / "corners.txt", args.draws)
 

@@ -2,9 +2,18 @@
 # smoke.sh                      Logic smoke bench as sign-off figures
 # ============================================================================
 set -u
-work="$SIGNOFF_DIR/smoke"
 
-iverilog -g2012 -o "$work.vvp" rtl/trim_search.sv tests/logic/trim_search_smoke.sv || exit 1
+# The width of the search is the first argument, 3 unless given, and the
+# 4-bit bank of the third-order filter runs it as 4.
+width=${1:-3}
+case "$width" in
+  3) work="$SIGNOFF_DIR/smoke" ;;
+  4) work="$SIGNOFF_DIR/smoke4" ;;
+  *) echo "smoke: no search of width $width" >&2; exit 2 ;;
+esac
+
+iverilog -g2012 -P trim_search_smoke.WIDTH="$width" -o "$work.vvp" \
+  rtl/trim_search.sv tests/logic/trim_search_smoke.sv || exit 1
 
 # A failing bench exits non-zero after its summary, so the summary is read
 # whatever vvp returns, and a missing summary fails the run.

@@ -4,22 +4,25 @@
 
 `timescale 1ns / 1ps
 
-module trim_search (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       test_mode,
-    input  logic       too_high,
-    input  logic       too_low,
-    input  logic [2:0] code_in,
-    input  logic       code_load,
-    output logic [2:0] code,
-    output logic       done,
-    output logic       out_of_range
+module trim_search #(
+    parameter int WIDTH = 3
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             test_mode,
+    input  logic             too_high,
+    input  logic             too_low,
+    input  logic [WIDTH-1:0] code_in,
+    input  logic             code_load,
+    output logic [WIDTH-1:0] code,
+    output logic             done,
+    output logic             out_of_range
 );
 
-    localparam logic [2:0] CODE_RESET = 3'b100;
-    localparam logic [2:0] CODE_MAX   = 3'b111;
-    localparam logic [2:0] CODE_MIN   = 3'b000;
+    // middle code, 100 at width 3 and 1000 at width 4
+    localparam logic [WIDTH-1:0] CODE_RESET = 1 << (WIDTH - 1);
+    localparam logic [WIDTH-1:0] CODE_MAX   = '1;
+    localparam logic [WIDTH-1:0] CODE_MIN   = '0;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -73,7 +76,10 @@ module trim_search (
 
     // A rising strobe counts only while the other strobe is low, so two
     // strobes rising together, or one rising over the other, give no step.
-    // Once out of range the code is frozen for the tester to read.
+    // Once out of range the code is frozen for the tester to read. A test-mode
+    // entry takes priority over a strobe that rises on its clock, and that
+    // strobe never counts, so a strobe high at entry or at reset release
+    // must fall and rise again.
     logic step_up, step_down;
 
     assign step_up   = high_rise & ~low_sync  & ~out_of_range;
@@ -91,12 +97,12 @@ module trim_search (
         end else if (test_sync) begin
             if (step_up) begin
                 if (code == CODE_MAX) out_of_range <= 1'b1;
-                else                  code         <= code + 3'd1;
+                else                  code         <= code + 1'b1;
             end
 
             if (step_down) begin
                 if (code == CODE_MIN) out_of_range <= 1'b1;
-                else                  code         <= code - 3'd1;
+                else                  code         <= code - 1'b1;
             end
 
             done <= ~(high_sync | low_sync) & ~out_of_range;

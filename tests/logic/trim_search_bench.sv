@@ -324,10 +324,9 @@ module trim_search_bench;
 
     task automatic fixed_sequence;
         int         strobes_taken;
-        real        phases [0:2] = '{1.0, 7.0, 19.0};
         bit         landed;
         real        f3db_hz, searched_hz, reloaded_hz;
-        logic [2:0] searched_code, previous;
+        logic [2:0] searched_code;
 
         // search at the model's parameters
         enter_test_mode("nominal");
@@ -357,75 +356,6 @@ module trim_search_bench;
         check("reloaded corner equals searched corner",
               $abs(reloaded_hz / searched_hz - 1.0) < 1e-4,
               $sformatf("%.6f against %.6f MHz", reloaded_hz / 1e6, searched_hz / 1e6));
-
-        // code_load at minimum timing, three phases against the clock
-        load_code(3'b011, 1.0);
-        check_pins("code_load 1 ns after edge", 3'b011, 1'b0, 1'b0);
-        load_code(3'b110, 7.0);
-        check_pins("code_load 7 ns after edge", 3'b110, 1'b0, 1'b0);
-        load_code(3'b001, 19.0);
-        check_pins("code_load 19 ns after edge", 3'b001, 1'b0, 1'b0);
-
-        // code_load ignored in test mode
-        enter_test_mode("before code_load in test mode");
-        load_code(3'b010, 7.0);
-        check_pins("code_load ignored in test mode", 3'b100, 1'b1, 1'b0);
-
-        // held strobe counts once, done low while held
-        tester.too_high = 1'b1;
-        clocks(4);
-        check_pins("too_high held, first count", 3'b101, 1'b0, 1'b0);
-        clocks(40);
-        check_pins("too_high held 44 clocks", 3'b101, 1'b0, 1'b0);
-        tester.too_high = 1'b0;
-        clocks(5);
-        check_pins("too_high released", 3'b101, 1'b1, 1'b0);
-        tester.too_low = 1'b1;
-        clocks(44);
-        check_pins("too_low held 44 clocks", 3'b100, 1'b0, 1'b0);
-        tester.too_low = 1'b0;
-        clocks(5);
-        check_pins("too_low released", 3'b100, 1'b1, 1'b0);
-
-        // both strobes, together and one rising over the other
-        tester.strobe(1'b1, 1'b1, 3, 5);
-        check_pins("both strobes together", 3'b100, 1'b1, 1'b0);
-        tester.too_low = 1'b1;
-        clocks(4);
-        tester.too_high = 1'b1;
-        clocks(4);
-        check_pins("too_high rising over too_low", 3'b011, 1'b0, 1'b0);
-        tester.too_low = 1'b0;
-        clocks(4);
-        tester.too_high = 1'b0;
-        clocks(5);
-        check_pins("both released", 3'b011, 1'b1, 1'b0);
-        tester.too_high = 1'b1;
-        clocks(4);
-        tester.too_low = 1'b1;
-        clocks(4);
-        check_pins("too_low rising over too_high", 3'b100, 1'b0, 1'b0);
-        tester.too_high = 1'b0;
-        tester.too_low  = 1'b0;
-        clocks(5);
-        check_pins("both released again", 3'b100, 1'b1, 1'b0);
-
-        // two clocks high and two low, back to back, at three phases
-        for (int p = 0; p < 3; p++) begin
-            @(posedge clk);
-            #(phases[p]);
-            previous = code;
-            repeat (3) tester.strobe(1'b0, 1'b1, 2, 2);
-            clocks(3);
-            check_pins($sformatf("three minimum too_low strobes, %0.0f ns", phases[p]),
-                       previous - 3'd3, 1'b1, 1'b0);
-            @(posedge clk);
-            #(phases[p]);
-            repeat (3) tester.strobe(1'b1, 1'b0, 2, 2);
-            clocks(3);
-            check_pins($sformatf("three minimum too_high strobes, %0.0f ns", phases[p]),
-                       previous, 1'b1, 1'b0);
-        end
 
         // out of range at 111: half the resistance, every code too high
         scale_model(0.5, 1.0);

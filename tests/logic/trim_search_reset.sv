@@ -4,24 +4,29 @@
 
 `timescale 1ns / 1ps
 
-module trim_search_reset;
+module trim_search_reset #(
+    parameter int WIDTH = 3
+);
 
     localparam real PERIOD = 20.0;
+    localparam int  INPUTS = WIDTH + 4;
 
-    logic       clock_on  = 1'b1;
-    logic       clk       = 1'b0;
-    logic       rst_n     = 1'b0;
-    logic       test_mode = 1'b0;
-    logic       too_high  = 1'b0;
-    logic       too_low   = 1'b0;
-    logic       code_load = 1'b0;
-    logic [2:0] code_in   = 3'b000;
-    logic [2:0] code;
-    logic       done, out_of_range;
+    logic             clock_on  = 1'b1;
+    logic             clk       = 1'b0;
+    logic             rst_n     = 1'b0;
+    logic             test_mode = 1'b0;
+    logic             too_high  = 1'b0;
+    logic             too_low   = 1'b0;
+    logic             code_load = 1'b0;
+    logic [WIDTH-1:0] code_in   = '0;
+    logic [WIDTH-1:0] code;
+    logic             done, out_of_range;
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
-    trim_search dut (
+    trim_search #(
+        .WIDTH (WIDTH)
+    ) dut (
         .clk          (clk),
         .rst_n        (rst_n),
         .test_mode    (test_mode),
@@ -57,14 +62,14 @@ module trim_search_reset;
     endtask
 
     // bit order {code_in, code_load, too_low, too_high, test_mode}
-    task automatic drive(input logic [6:0] levels);
+    task automatic drive(input logic [INPUTS-1:0] levels);
         {code_in, code_load, too_low, too_high, test_mode} = levels;
     endtask
 
     // Outputs start unknown, as at power-up, so that a flop left out of the
     // reset shows.
     task automatic scramble;
-        force dut.code         = 3'bxxx;
+        force dut.code         = 'x;
         force dut.done         = 1'bx;
         force dut.out_of_range = 1'bx;
         #1;
@@ -75,8 +80,8 @@ module trim_search_reset;
 
     // Inputs hold `during` through the assertion and `levels` from one clock
     // before the release on; rst_n moves `phase` after a rising edge.
-    task automatic reset_case(input string name, input logic [6:0] during,
-                              input logic [6:0] levels, input real phase,
+    task automatic reset_case(input string name, input logic [INPUTS-1:0] during,
+                              input logic [INPUTS-1:0] levels, input real phase,
                               input bit stop_clock);
         @(posedge clk);
         scramble();
@@ -106,8 +111,8 @@ module trim_search_reset;
     // Cases
     // ------------------------------------------------------------------------
 
-    logic [6:0] undriven;
-    real        phases [0:2] = '{1.0, 10.0, 19.0};
+    logic [INPUTS-1:0] undriven;
+    real               phases [0:2] = '{1.0, 10.0, 19.0};
 
     initial begin
         // held low from time zero, with no falling edge on rst_n
@@ -124,18 +129,18 @@ module trim_search_reset;
         tally("reset from time zero");
 
         // every input level, held or reached only before the release
-        for (int levels = 0; levels < 128; levels++) begin
+        for (int levels = 0; levels < 2 ** INPUTS; levels++) begin
             for (int p = 0; p < 3; p++)
-                reset_case($sformatf("levels %b, %0.0f ns", levels[6:0], phases[p]),
-                           levels[6:0], levels[6:0], phases[p], 1'b0);
-            undriven = 7'bxxxxxxx;
-            reset_case($sformatf("x inputs, then levels %b", levels[6:0]),
-                       undriven, levels[6:0], 7.0, 1'b0);
-            undriven = 7'bzzzzzzz;
-            reset_case($sformatf("z inputs, then levels %b", levels[6:0]),
-                       undriven, levels[6:0], 7.0, 1'b0);
-            reset_case($sformatf("clock stopped, levels %b", levels[6:0]),
-                       levels[6:0], levels[6:0], 7.0, 1'b1);
+                reset_case($sformatf("levels %b, %0.0f ns", levels[INPUTS-1:0], phases[p]),
+                           levels[INPUTS-1:0], levels[INPUTS-1:0], phases[p], 1'b0);
+            undriven = 'x;
+            reset_case($sformatf("x inputs, then levels %b", levels[INPUTS-1:0]),
+                       undriven, levels[INPUTS-1:0], 7.0, 1'b0);
+            undriven = 'z;
+            reset_case($sformatf("z inputs, then levels %b", levels[INPUTS-1:0]),
+                       undriven, levels[INPUTS-1:0], 7.0, 1'b0);
+            reset_case($sformatf("clock stopped, levels %b", levels[INPUTS-1:0]),
+                       levels[INPUTS-1:0], levels[INPUTS-1:0], 7.0, 1'b1);
         end
 
         $display("reset_checks = %0d", checks);

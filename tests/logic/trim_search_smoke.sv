@@ -4,26 +4,34 @@
 
 `timescale 1ns / 1ps
 
-module trim_search_smoke;
+module trim_search_smoke #(
+    parameter int WIDTH = 3
+);
 
     localparam real PERIOD = 20.0;
     localparam real SKEW   = 7.0;
 
-    logic       clk          = 1'b0;
-    logic       rst_n        = 1'b0;
-    logic       test_mode    = 1'b0;
-    logic       too_high     = 1'b0;
-    logic       too_low      = 1'b0;
-    logic [2:0] code_in      = 3'b000;
-    logic       code_load    = 1'b0;
-    logic [2:0] code;
-    logic       done;
-    logic       out_of_range;
+    localparam logic [WIDTH-1:0] MIDDLE = 1 << (WIDTH - 1);
+    localparam logic [WIDTH-1:0] TOP    = '1;
+    localparam logic [WIDTH-1:0] BOTTOM = '0;
+
+    logic             clk          = 1'b0;
+    logic             rst_n        = 1'b0;
+    logic             test_mode    = 1'b0;
+    logic             too_high     = 1'b0;
+    logic             too_low      = 1'b0;
+    logic [WIDTH-1:0] code_in      = '0;
+    logic             code_load    = 1'b0;
+    logic [WIDTH-1:0] code;
+    logic             done;
+    logic             out_of_range;
 
     int passed = 0;
     int failed = 0;
 
-    trim_search dut (
+    trim_search #(
+        .WIDTH (WIDTH)
+    ) dut (
         .clk          (clk),
         .rst_n        (rst_n),
         .test_mode    (test_mode),
@@ -48,7 +56,7 @@ module trim_search_smoke;
         #(SKEW);
     endtask
 
-    task automatic check(input string name, input logic [2:0] want_code,
+    task automatic check(input string name, input logic [WIDTH-1:0] want_code,
                          input logic want_done, input logic want_range);
         if (code === want_code && done === want_done && out_of_range === want_range) begin
             passed++;
@@ -98,7 +106,7 @@ module trim_search_smoke;
 
     // Minimum firmware timing: code_load high for 2 clocks and code_in
     // changed exactly 4 clocks after the rise of code_load.
-    task automatic load_code(input logic [2:0] value, input real offset);
+    task automatic load_code(input logic [WIDTH-1:0] value, input real offset);
         @(posedge clk);
         #(offset);
         code_in   = value;
@@ -106,7 +114,7 @@ module trim_search_smoke;
         #(2 * PERIOD);
         code_load = 1'b0;
         #(2 * PERIOD);
-        code_in   = 3'b000;
+        code_in   = '0;
         clocks(5);
     endtask
 
@@ -119,77 +127,76 @@ module trim_search_smoke;
     initial begin
         // reset
         clocks(3);
-        check("reset asserted", 3'b100, 1'b0, 1'b0);
+        check("reset asserted", MIDDLE, 1'b0, 1'b0);
         rst_n = 1'b1;
         clocks(5);
-        check("reset released", 3'b100, 1'b0, 1'b0);
+        check("reset released", MIDDLE, 1'b0, 1'b0);
 
         // test-mode entry
         enter_test_mode(cleared);
-        check("test-mode entry", 3'b100, 1'b1, 1'b0);
+        check("test-mode entry", MIDDLE, 1'b1, 1'b0);
 
         // pulsed strobes
         pulse(1'b1, 1'b0);
-        check("too_high pulse steps up", 3'b101, 1'b1, 1'b0);
+        check("too_high pulse steps up", MIDDLE + 1'b1, 1'b1, 1'b0);
         pulse(1'b0, 1'b1);
-        check("too_low pulse steps down", 3'b100, 1'b1, 1'b0);
+        check("too_low pulse steps down", MIDDLE, 1'b1, 1'b0);
 
         // held strobes, done cleared while high
         too_high = 1'b1;
         clocks(4);
-        check("too_high held, first count", 3'b101, 1'b0, 1'b0);
+        check("too_high held, first count", MIDDLE + 1'b1, 1'b0, 1'b0);
         clocks(600);
-        check("too_high held 600 clocks", 3'b101, 1'b0, 1'b0);
+        check("too_high held 600 clocks", MIDDLE + 1'b1, 1'b0, 1'b0);
         too_high = 1'b0;
         clocks(5);
-        check("too_high released", 3'b101, 1'b1, 1'b0);
+        check("too_high released", MIDDLE + 1'b1, 1'b1, 1'b0);
 
         too_low = 1'b1;
         clocks(300);
-        check("too_low held 300 clocks", 3'b100, 1'b0, 1'b0);
+        check("too_low held 300 clocks", MIDDLE, 1'b0, 1'b0);
         too_low = 1'b0;
         clocks(5);
-        check("too_low released", 3'b100, 1'b1, 1'b0);
+        check("too_low released", MIDDLE, 1'b1, 1'b0);
 
         // both strobes
         pulse(1'b1, 1'b1);
-        check("both strobes together", 3'b100, 1'b1, 1'b0);
+        check("both strobes together", MIDDLE, 1'b1, 1'b0);
 
         too_low = 1'b1;
         clocks(4);
-        check("too_low alone", 3'b011, 1'b0, 1'b0);
+        check("too_low alone", MIDDLE - 1'b1, 1'b0, 1'b0);
         too_high = 1'b1;
         clocks(4);
-        check("too_high rising over too_low", 3'b011, 1'b0, 1'b0);
+        check("too_high rising over too_low", MIDDLE - 1'b1, 1'b0, 1'b0);
         too_low = 1'b0;
         clocks(4);
         too_high = 1'b0;
         clocks(5);
-        check("both released", 3'b011, 1'b1, 1'b0);
+        check("both released", MIDDLE - 1'b1, 1'b1, 1'b0);
 
         too_high = 1'b1;
         clocks(4);
         too_low = 1'b1;
         clocks(4);
-        check("too_low rising over too_high", 3'b100, 1'b0, 1'b0);
+        check("too_low rising over too_high", MIDDLE, 1'b0, 1'b0);
         too_high = 1'b0;
         too_low  = 1'b0;
         clocks(5);
-        check("both released again", 3'b100, 1'b1, 1'b0);
+        check("both released again", MIDDLE, 1'b1, 1'b0);
 
         // upper end
-        pulse(1'b1, 1'b0);
-        pulse(1'b1, 1'b0);
+        repeat (TOP - MIDDLE - 1) pulse(1'b1, 1'b0);
         too_high = 1'b1;
         clocks(600);
-        check("held into 111, no range flag", 3'b111, 1'b0, 1'b0);
+        check($sformatf("held into %b, no range flag", TOP), TOP, 1'b0, 1'b0);
         too_high = 1'b0;
         clocks(5);
-        check("at 111", 3'b111, 1'b1, 1'b0);
+        check($sformatf("at %b", TOP), TOP, 1'b1, 1'b0);
         pulse(1'b1, 1'b0);
-        check("out_of_range at 111", 3'b111, 1'b0, 1'b1);
+        check($sformatf("out_of_range at %b", TOP), TOP, 1'b0, 1'b1);
         pulse(1'b0, 1'b1);
-        check("out_of_range sticky, code frozen after too_low", 3'b111, 1'b0, 1'b1);
+        check("out_of_range sticky, code frozen after too_low", TOP, 1'b0, 1'b1);
         clocks(300);
         check_flags("out_of_range sticky while idle", 1'b0, 1'b1);
 
@@ -197,23 +204,23 @@ module trim_search_smoke;
         leave_test_mode();
         check_flags("flags hold after exit", 1'b0, 1'b1);
         enter_test_mode(cleared);
-        check("re-entry", 3'b100, 1'b1, 1'b0);
+        check("re-entry", MIDDLE, 1'b1, 1'b0);
 
         // lower end
-        repeat (4) pulse(1'b0, 1'b1);
-        check("at 000", 3'b000, 1'b1, 1'b0);
+        repeat (MIDDLE) pulse(1'b0, 1'b1);
+        check($sformatf("at %b", BOTTOM), BOTTOM, 1'b1, 1'b0);
         pulse(1'b0, 1'b1);
-        check("out_of_range at 000", 3'b000, 1'b0, 1'b1);
+        check($sformatf("out_of_range at %b", BOTTOM), BOTTOM, 1'b0, 1'b1);
         pulse(1'b1, 1'b0);
-        check("out_of_range sticky, code frozen after too_high", 3'b000, 1'b0, 1'b1);
+        check("out_of_range sticky, code frozen after too_high", BOTTOM, 1'b0, 1'b1);
 
         // strobes outside test mode
         leave_test_mode();
         enter_test_mode(cleared);
         pulse(1'b1, 1'b0);
-        check("before exit", 3'b101, 1'b1, 1'b0);
+        check("before exit", MIDDLE + 1'b1, 1'b1, 1'b0);
         leave_test_mode();
-        check("exit holds code and flags", 3'b101, 1'b1, 1'b0);
+        check("exit holds code and flags", MIDDLE + 1'b1, 1'b1, 1'b0);
         pulse(1'b1, 1'b0);
         pulse(1'b0, 1'b1);
         pulse(1'b1, 1'b1);
@@ -221,7 +228,7 @@ module trim_search_smoke;
         clocks(300);
         too_high = 1'b0;
         clocks(5);
-        check("strobes ignored outside test mode", 3'b101, 1'b1, 1'b0);
+        check("strobes ignored outside test mode", MIDDLE + 1'b1, 1'b1, 1'b0);
 
         // code load ignored in test mode
         enter_test_mode(cleared);
@@ -230,25 +237,75 @@ module trim_search_smoke;
             failed++;
             $display("FAIL test-mode entry did not clear done");
         end
-        load_code(3'b010, 7.0);
-        check("code_load ignored in test mode", 3'b100, 1'b1, 1'b0);
+        load_code(MIDDLE - 2'd2, 7.0);
+        check("code_load ignored in test mode", MIDDLE, 1'b1, 1'b0);
         leave_test_mode();
 
         // code load at minimum timing, three phases against the clock
-        load_code(3'b011, 1.0);
-        check("code_load 1 ns after edge", 3'b011, 1'b1, 1'b0);
-        load_code(3'b110, 7.0);
-        check("code_load 7 ns after edge", 3'b110, 1'b1, 1'b0);
-        load_code(3'b001, 19.0);
-        check("code_load 19 ns after edge", 3'b001, 1'b1, 1'b0);
+        load_code(MIDDLE - 1'b1, 1.0);
+        check("code_load 1 ns after edge", MIDDLE - 1'b1, 1'b1, 1'b0);
+        load_code(TOP - 1'b1, 7.0);
+        check("code_load 7 ns after edge", TOP - 1'b1, 1'b1, 1'b0);
+        load_code(BOTTOM + 1'b1, 19.0);
+        check("code_load 19 ns after edge", BOTTOM + 1'b1, 1'b1, 1'b0);
 
         // reset after load
         rst_n = 1'b0;
         clocks(3);
-        check("reset after load", 3'b100, 1'b0, 1'b0);
+        check("reset after load", MIDDLE, 1'b0, 1'b0);
         rst_n = 1'b1;
         clocks(5);
-        check("released after load", 3'b100, 1'b0, 1'b0);
+        check("released after load", MIDDLE, 1'b0, 1'b0);
+
+        // strobe high when reset is released, in and out of test mode
+        test_mode = 1'b1;
+        too_high  = 1'b1;
+        rst_n     = 1'b0;
+        clocks(3);
+        rst_n = 1'b1;
+        clocks(8);
+        check("too_high high at reset release, no step", MIDDLE, 1'b0, 1'b0);
+        too_high = 1'b0;
+        clocks(5);
+        check("too_high released after reset", MIDDLE, 1'b1, 1'b0);
+        pulse(1'b1, 1'b0);
+        check("next too_high counts", MIDDLE + 1'b1, 1'b1, 1'b0);
+
+        leave_test_mode();
+        too_low = 1'b1;
+        rst_n   = 1'b0;
+        clocks(3);
+        rst_n = 1'b1;
+        clocks(5);
+        enter_test_mode(cleared);
+        check("too_low held from reset into test mode, no step", MIDDLE, 1'b0, 1'b0);
+        too_low = 1'b0;
+        clocks(5);
+        check("too_low released in test mode", MIDDLE, 1'b1, 1'b0);
+
+        // strobe rising with test-mode entry
+        pulse(1'b1, 1'b0);
+        leave_test_mode();
+        test_mode = 1'b1;
+        too_high  = 1'b1;
+        clocks(8);
+        check("too_high rising with entry, no step", MIDDLE, 1'b0, 1'b0);
+        too_high = 1'b0;
+        clocks(5);
+        check("too_high rising with entry, released", MIDDLE, 1'b1, 1'b0);
+
+        // test mode dropped with a strobe high
+        too_low = 1'b1;
+        clocks(4);
+        check("too_low counted before exit", MIDDLE - 1'b1, 1'b0, 1'b0);
+        test_mode = 1'b0;
+        clocks(5);
+        check("exit with too_low high holds", MIDDLE - 1'b1, 1'b0, 1'b0);
+        too_low = 1'b0;
+        clocks(5);
+        check("too_low released outside test mode, flags hold", MIDDLE - 1'b1, 1'b0, 1'b0);
+        enter_test_mode(cleared);
+        check("entry after exit with a strobe high", MIDDLE, 1'b1, 1'b0);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "smoke bench failed");
