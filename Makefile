@@ -12,6 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL     := rtl/trim_search.sv
 JOBS    ?= $(shell nproc)
 CROSS   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for f in ('signoff/crossings.toml', 'sweeps/crossings.toml') for c in tomllib.load(open(f, 'rb'))['corner']))")
+CORNERS_THIRD := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/third_order.toml', 'rb'))['corner']))")
 DRIFT   := $(shell $(PYTHON) -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('sweeps/drift.toml', 'rb'))['corner']))")
 export TMPDIR := /tmp
 
@@ -21,7 +22,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 endif
 
-.PHONY: install all cosim synth smoke flow model layout extract layout-plot pytest signoff test trim known-corner crossings offset300 drift holding thd yield plots clean
+.PHONY: install all cosim synth smoke flow model layout extract layout-plot pytest signoff test trim trim-third known-corner known-corner-third crossings offset300 drift holding thd yield plots clean
 
 # The smoke bench runs inside signoff as the row logic_smoke; `make smoke`
 # runs it alone.
@@ -110,13 +111,14 @@ pytest: install
 # The configurations start together and each writes its own log, which is
 # printed whole once it ends. They start at once because each empties its
 # own run folder first, and a fault run copies the whole build folder. The
-# filter and its crossings share the cores, so no more simulators run at
-# once than there are cores, because a stability run takes about 2.7 GB.
+# two products and the crossings share the cores, so no more simulators run
+# at once than there are cores, because a stability run takes 2.2 to 2.7 GB.
 RUNS  := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml %.cells.toml %.rows.toml,$(CONFIGS)))
 CORES := $(shell nproc)
-SHARE_vantune   := $(shell echo $$(( ($(CORES) * 5 + 7) / 8 )))
-SHARE_crossings := $(shell echo $$(( $(CORES) > $(SHARE_vantune) ? $(CORES) - $(SHARE_vantune) : 1 )))
-SHARE_opamp     := 1
+SHARE_vantune     := $(shell echo $$(( ($(CORES) * 3 + 7) / 8 )))
+SHARE_third_order := $(SHARE_vantune)
+SHARE_crossings   := $(shell echo $$(( $(CORES) > 2 * $(SHARE_vantune) ? $(CORES) - 2 * $(SHARE_vantune) : 1 )))
+SHARE_opamp       := 1
 
 signoff: install cosim extract
 	@mkdir -p build/logs
@@ -134,6 +136,10 @@ test: all pytest signoff
 # The corner is checked before anything is built.
 trim: known-corner install cosim extract
 	signoff sim signoff/vantune.toml trim --corner $(CORNER)
+
+# The third order's search at one of its own corners.
+trim-third: known-corner-third install cosim extract
+	signoff sim signoff/third_order.toml trim --corner $(CORNER)
 
 # Model against the transistors at one corner, as the model bench runs it.
 model: known-corner install extract
@@ -190,10 +196,16 @@ plots:
 	$(PYTHON) doc/plot_trace.py build/signoff/vantune/spec doc/figures/search_trace.png "$(RUN)"
 	$(PYTHON) doc/plot_thd.py build/signoff/vantune/spec doc/figures/thd_spectrum.png "$(RUN)"
 	$(PYTHON) doc/plot_loop.py build/signoff/vantune/spec doc/figures/loop_oa1_dm.png "$(RUN)"
+	$(PYTHON) doc/plot_codes.py build/signoff/third_order/spec doc/figures/third_order_codes.png "$(RUN)"
+	$(PYTHON) doc/plot_held.py build/signoff/third_order/spec doc/figures/third_order_held.png "$(RUN)"
 
 known-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2 ;; esac
+
+known-corner-third:
+	@case " $(CORNERS_THIRD) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; known corners: $(CORNERS_THIRD)" >&2; exit 2 ;; esac
 
 clean:
 	rm -rf build

@@ -113,6 +113,15 @@ raised together give no step, but they can resolve one clock apart and give
 one step. A strobe shorter than two clocks can be missed, and the next
 measurement recovers it.
 
+A strobe that is already high when reset is released or when test mode is
+entered does not count, and it must fall and rise again. A strobe raised on
+the same clock as test_mode can settle one clock later and count, so the
+tester raises its first strobe only after its first measurement. Outside
+test mode, code, done and out_of_range hold their values, so a strobe still
+high when test mode is left keeps done clear until the next entry. The
+third-order version runs the same logic at width 4, from code 1000 between
+0000 and 1111 (section 6).
+
 The tester's thresholds are given in the next table.
 
 | Test-mode reading | Strobe |
