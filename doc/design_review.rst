@@ -300,9 +300,12 @@ listed below with its fix and the bench that covers it.
      - The third-order biquad at Q = 1 would peak about 0.56 dB at code
        0000 at ss, 1.62 V, 125 °C with low R and C.
      - high
-     - A damping bank setting the design Q near 0.92, or phase lead in the
-       loop.
-     - Not built yet. The third-order version is later work.
+     - A damping bank of its own, resistor_bank4 on a unit 0.92 times the
+       loop unit, sets the design Q at 0.92. Built at Q = 1 the biquad
+       peaked 0.92 dB at that crossing (run A2), more than the plan's
+       projection.
+     - peak_0000 and peak_1111 in signoff/third_order.toml at four corners
+       and ss_hot_rclow, 0.447 dB at that crossing (run V10).
    * - R27
      - Three-times bit-1 and bit-2 gates would put about 10.5 pF on a first
        op-amp summing node at code 000, more than the tapped string.
@@ -318,7 +321,8 @@ listed below with its fix and the bench that covers it.
      - medium
      - The 2.6 mA row belongs to the second-order filter. The third order
        is a separate product with a row of its own.
-     - Not built yet. The third-order version is later work.
+     - Own row supply in signoff/third_order.toml, 3.9 mA at 1.8 V and
+       27 °C at every process corner, 3.75 mA at most (run V10).
    * - R29
      - Every crossing had been run at 1.62 V. At ff, 1.98 V, 125 °C with low
        R and C the second op-amp's differential margin at code 111 read
@@ -369,8 +373,13 @@ listed below with its fix and the bench that covers it.
        op-amp input at code 0000, against the 5.6 pF budget.
      - medium
      - The third order sets its own summing-node row from its code-0000
-       margins.
-     - Not built yet. The third-order version is later work.
+       margins. At ss, 1.62 V, 125 °C with low R and C, 3.78 pF more on
+       each biquad summing node brings peak_0000 to its 0.5 dB, while the
+       first op-amp's phase margin at code 0000 moves from 74.5° to 74.3°
+       with 4 pF more (run SN1). The row is 9.8 pF.
+     - Own row summing_node_0000 (third-order bank bench), 6.37 pF at
+       ff_cold on the schematic banks (run V10), and the phase-margin rows
+       at code 0000.
    * - R34
      - At code 000 the inner nodes of three banks sit on each summing node,
        so drawn straps could take 0.36 to 0.72 pF against the 0.46 pF that

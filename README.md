@@ -16,6 +16,11 @@ and the wiring between blocks is an estimated load. A real-number
 model of the filter, a self-checking logic bench around it and the stock
 OpenROAD flow on the search logic complete the sign-off.
 
+A third-order version with a 4-bit bank is built from the same blocks as a
+second product with its own configuration (section 6). Its tester can also
+trim each die once at room temperature, after which the corner stays
+within 1.44 to 1.76 MHz at -40 °C, 125 °C, 1.62 V and 1.98 V.
+
 ## 1 Block diagram
 
 ```
@@ -158,6 +163,7 @@ except the drift and yield plots.
 
 | Run | Command | Commit | Source | Date |
 |-----|---------|--------|--------|------|
+| V10 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/, both products) | V10COMMIT | every drawn block extracted, fingers merged; switch drivers and 4-bit banks schematic | 2026-12-25 |
 | V9 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/) | 32ef0bd | every drawn block extracted, fingers merged; switch driver schematic | 2026-12-25 |
 | V8 | the same command, 1,528 s of `make test` (section 4.1) | 0c694d9 | every drawn block extracted finger by finger; switch driver schematic | 2026-12-25 |
 | V7 | the same command | 2ccc70a | both op-amps extracted, other blocks schematic | 2026-12-25 |
@@ -171,6 +177,10 @@ except the drift and yield plots.
 | T2 | `make thd`, ss_cold | f2488d9 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | DR2 | `make drift` | d367d19 | both op-amps extracted, other blocks schematic | 2026-12-24 |
 | MX1 | `signoff sim signoff/test_mux.toml lines --corner tt --samples 30` | 32ef0bd | test bus extracted | 2026-12-25 |
+| A1 | `signoff sim signoff/third_order.toml ac`, tt and ss_hot_rclow, with 10 pF integrating MIMs | 707fe55 with 10 pF MIMs | third order, op-amps, bias trees and test bus extracted | 2026-12-25 |
+| A2 | the same, tt and ss_hot_rclow, with the damping bank on the loop unit (Q = 1) | 707fe55 with l = 16.29 µm in damping_bank4 | the same | 2026-12-25 |
+| SN1 | `signoff sim signoff/third_order.toml ac` and `stb` at ss_hot_rclow with 0.25 to 4 pF added on each biquad summing node | 475c1dd with the added capacitors | the same | 2026-12-25 |
+| B1 | operating point of the third order with ammeters in the op-amps' bias lines, tt, ss_cold, ss_hot and ff_cold | a376022 with the ammeters | the same | 2026-12-25 |
 | M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
 
 In run V9 `make test` took 392 s on 8 cores and the whole `.ci/run` 398 s.
@@ -317,12 +327,20 @@ draw scales every bank's transfer delay with its resistance and has a seed
 of its own, so benches/logic.py runs the draws in jobs of ten over up to
 eight worker processes and the result does not depend on the worker count.
 The tester in the bench strobes by the thresholds of section 3.2. Its
-sequences are a reset in a search, leaving and re-entering test mode, a
-held strobe, both strobes together, strobes at the two-clock minimum,
-out_of_range at both ends with parameters outside the reach, and code_load
-outside test mode at minimum timing, and code_load ignored in test mode.
-Run V9 gave 0 failures in 669 checks, a model trim yield of 100% over
-the 200 draws, and no unknown output in 2307 reset checks.
+sequences are a reset in a search, leaving and re-entering test mode and
+out_of_range at both ends with parameters outside the reach. A directed
+bench without the model (tests/logic/trim_search_directed.sv) takes
+power-on reset, strobes outside test mode, a held strobe, both strobes
+together, strobes at the two-clock minimum, both ends, a reset during a
+search, code_load at minimum timing and ignored in test mode, and the
+three edge cases of section 3.2: a strobe high at reset release, a strobe
+on the clock of test-mode entry (and one clock before and after it) and
+test mode dropped while a strobe is high. The directed bench, the smoke
+bench and the reset test run at width 3 here and at width 4 in
+signoff/third_order.toml. Run V10 gave 0 failures in 761 checks, a model
+trim yield of 100% over the 200 draws, and no unknown output in 2307
+reset checks. At width 4 it gave 0 failures in 114 directed checks, 0 in
+47 smoke checks and no unknown output in 4611 reset checks.
 
 Run Y2 (`make yield`, 1000 draws at tt) gave a model trim yield of 100%
 with 0 failures in 3090 checks. The untrimmed corner at code 100 has a mean
@@ -584,7 +602,7 @@ hold 1,321 fF of it: each 36.5 µm MIM carries 116 fF between its plates
 outside the device, the PMOS rows their well junctions, and each sink
 112 fF of gate-to-strip coupling. The part that the script draws fell from
 896 fF to 492 fF. The row stays open with its three attempts in
-doc/attempts/ (section 8).
+doc/attempts/ (section 9).
 
 The row ol_gain loads the op-amp with 10 kΩ and 10 pF per side, a
 characterisation load. The row banks_gain loads it as the first op-amp is
@@ -603,7 +621,125 @@ The drawings are plotted in doc/figures/opamp_layout.png,
 resistor_bank_layout.png, damping_bank_layout.png, test_mux_layout.png and
 bias_tree_layout.png (`make layout-plot`, doc/plot_layout.py).
 
-## 6 Commands
+## 6 Third-order version
+
+The third-order version is a second product of the same blocks. A real
+pole at ω0 is placed ahead of a Tow-Thomas biquad at ω0, so that the
+out-of-band input reaches the biquad's inner nodes already attenuated. The
+real pole is a lossy integrator (rin0 = rf0 = R, C0 = C) with its own
+op-amp, and the biquad is the second-order loop with its own damping bank.
+The biquad takes the real pole's output crossed, so the whole filter keeps
+the polarity of the second-order one. The second-order filter, its
+configurations and its rows are unchanged by it.
+
+### 6.1 Block diagram
+
+```
+ inp/inn -[500 Ohm]-> rin0 -> opamp0 (C0, rf0) -crossed-> rin -> opamp1 (C1, rq) -> rint -> opamp2 (C2) --+--> outp/outn
+                      real pole, gain -1                  Tow-Thomas biquad, rfb crossed from outp/outn    |   ADC sampler
+ ibias -> bias_tree -> ib1 (opamp1), ib2 -> bias_tree -> ib1 (opamp2), ib2 (opamp0)        vcm of both trees joined
+ code[3:0] -> switch_driver4 -> byp0..byp3, byp0n..byp3n -> all twelve banks (ten resistor_bank4, two damping_bank4)
+ test_mode -> test_mux: inp, inn, outp, outn -> atb[3:0]
+ clk, rst_n, test_mode, too_high, too_low, code_in[3:0], code_load -> trim_search (WIDTH = 4) -> code[3:0], done, out_of_range
+```
+
+Every resistor is one resistor_bank4 (spice/resistor_bank4.sp): the loop
+bank's unit (4.05 kΩ at tt) as a fixed part of 1.5 units in series with
+binary parts of 1, 1/2, 1/4 and 1/8 unit, LSB nearest the virtual ground,
+so R(code) = R (0.6 + 0.05 code) with R at code 1000. The bit-3 gate, which
+carries the most swing at code 0111, is the loop bank's bit-2 gate, the
+bit-2 and bit-1 gates its balanced bit-1 gate and the bit-0 gate its
+small-PMOS bit-0 gate. The damping bank (spice/damping_bank4.sp) is the same
+bank on a unit 0.92 times the loop unit (res_high_po l = 14.89 µm) with
+gates 1/0.92 times wider, which sets the biquad's design Q at 0.92. At
+Q = 1 the op-amps' excess phase would peak the response by 0.92 dB at code
+0000 at ss, 1.62 V, 125 °C with low R and C (run A2). The integrating MIMs
+are 9.49 pF, which centres code 1000 on 1.6 MHz at tt. The three op-amps
+are the drawn op-amp. The bias tree gives two currents, so a second
+instance, fed from the first one's ib2, biases opamp2 and opamp0. Its
+outputs sit 9.6% under 20 µA at ss_cold against 4.9% for the first tree
+(run B1), and every row is met with them.
+
+### 6.2 Ports
+
+The third-order version has the ports of section 2 with a 4-bit code, as
+listed in the next table.
+
+| Port                | Dir    | Cell | Description |
+|---------------------|--------|------|-------------|
+| code_in[3:0]        | in     | trim_search | stored trim code |
+| code[3:0]           | out    | trim_search, switch_driver4 | trim code, 1000 after reset |
+
+Every other port, its timing and the search rules of section 3 are those
+of the second-order filter, with code 1000 after reset and every test-mode
+entry, and out_of_range past 0000 or 1111.
+
+### 6.3 Trim once at room temperature
+
+The tester may trim each die once at 27 °C and 1.8 V with a window of 1.54
+to 1.70 MHz (TRIM_ONCE in vantune/tester.py). The held-code drift of the
+res_high_po banks is about -5.4% at 125 °C and +2.5% at -40 °C, so a die
+trimmed into that window stays within 1.44 to 1.76 MHz at -40 °C and
+125 °C (at 1.8 V) and at 1.62 V and 1.98 V (at 27 °C) without a second
+trim. The combined extremes, such as -40 °C at 1.98 V, were not run. The window is
+10.4% wide, wider than the largest 4-bit step of 8.9% (run V10), so every
+die lands in it. This window is the tester's choice for this mode. The
+specification's ±10% strobe rule is kept by the trimmed-corner rows, which
+the same search meets with the guarded window of section 3.2. The logic
+is the same in both modes.
+
+### 6.4 Results
+
+The rows of signoff/third_order.toml are the project's own, at the limits
+of the specification's matching rows. The supply row is the exception: the
+specification's 2.6 mA belongs to the second-order filter, and the third
+order's own row is 3.9 mA for three op-amps. Every row holds at the four
+corners of section 4.2 and at ss, 1.62 V, 125 °C with low R and C
+(ss_hot_rclow), the crossing where the biquad peaks most. The trim-once
+rows hold at tt, at ss with high R and C and at ff with low R and C, each
+at 27 °C and 1.8 V. The op-amp, the bias trees and the test bus are their
+extractions and the 4-bit banks and their driver their schematics. The
+worst figure of each row from run V10 is given in the next table.
+
+| Row | Limit | Worst | Corner |
+|-----|-------|-------|--------|
+| trim_f3db, trimmed corner | 1.44 to 1.76 MHz | 1.7398 MHz | ff_cold |
+| trim_done, trim_in_range, trim_reload | 1, 0, 1 | met | every corner |
+| trim_mode_diff | at most 0.1% | 0.0943% | ss_hot_rclow |
+| f3db_code1000, tt only | 1.52 to 1.68 MHz | 1.6046 MHz | tt |
+| peak_0000, peak_1111 | at most 0.5 dB | 0.447 dB, 0.022 dB | ss_hot_rclow |
+| loss_2x, loss at twice the trimmed corner | at least 17 dB | 17.95 dB | ff_cold |
+| thd, 1 Vppd at 100 kHz | at most -60 dB | -77.8 dB | ss_cold |
+| pm, 24 loops | at least 55° | 60.3° (opamp2 differential, 1111) | ss_hot_rclow |
+| gm, 24 loops | at least 10 dB | 12.4 dB (opamp2 differential, 1111) | ss_cold |
+| cm_error | at most 25 mV | 8.9 mV | ss_cold |
+| offset, 30 seeds, mean and 3σ | at most 20 mV | 7.95 mV | ss_hot |
+| startup, startup_latched | at most 20 µs | 0.47 µs, 0.45 µs | ss_cold |
+| noise, tt only | at most 150 µVrms | 98.9 µVrms | tt |
+| supply, 1.8 V and 27 °C | at most 3.9 mA | 3.75 mA | ff |
+| reach_1111 | at most 1.707 MHz | 1.6033 MHz | ff_cold |
+| reach_0000 | at least 1.483 MHz | 1.9937 MHz | ss_hot |
+| step_min, step_max | at least 2.5%, at most 10.38% | 3.14%, 8.87% | ss_cold, ss_hot_rclow |
+| bank_ratio_low, bank_ratio_high | 0.9154 to 0.9246 | 0.91967 to 0.92024 | ss_hot, ff_cold |
+| summing_node_0000 | at most 9.8 pF | 6.37 pF | ff_cold |
+| held_low, held_high, trimmed once | 1.44 to 1.76 MHz | 1.5211 to 1.7402 MHz | tt, ff_trim_rclow |
+| logic_bench, logic_reset, logic_smoke, width 4 | 0 failures | 0 | RTL |
+
+The biquad's summing node carries 6.37 pF at code 0000, more than the
+5.6 pF that the second-order filter allows. Its own row is 9.8 pF, because
+3.78 pF more on each biquad summing node would bring peak_0000 at
+ss_hot_rclow to 0.5 dB, while the first op-amp's phase margin at code 0000
+hardly moves with 4 pF more (run SN1). The planted fault
+tests/faults/bank4_bit0_quarter_unit.patch keeps the 3-bit bank's quarter
+unit as bit 0, which doubles the first step, and step_max catches it
+(run V10).
+
+doc/figures/third_order_codes.png plots the response at the sixteen codes
+at the four corners (doc/plot_codes.py) and doc/figures/third_order_held.png
+the corner held after one trim at 27 °C and 1.8 V (doc/plot_held.py), both
+from run V10.
+
+## 7 Commands
 
 On a fresh machine of the project's image, a clone needs two commands: the
 first runs the tester's search on the whole circuit at one corner (tt by
@@ -624,9 +760,9 @@ holds capitals, which ngspice's d_cosim model would otherwise lowercase).
 `make test` builds the co-simulation image, the layouts and their merged
 extractions, synthesises the logic, runs the Python tests and `signoff run`
 on every configuration in signoff/, then prints the pending list. The
-configurations run side by side, the filter's on five of every eight cores,
-its crossings' on the rest and each drawn block's own on one, so that no
-more large simulations run at once than there are cores.
+configurations run side by side, each product's on three of every eight
+cores, the crossings' on the rest and each drawn block's own on one, so
+that no more large simulations run at once than there are cores.
 
 The trim and drift benches serve both products of the filter. Their
 options are listed in the next table.
@@ -649,6 +785,7 @@ non-zero exit, an error line, an interrupted simulation, a file that
 cannot be opened, a mismatch warning of d_cosim or a missing measure.
 
 ```
+make trim-third CORNER=ss_hot_rclow   # the third order's search at one of its corners
 make model CORNER=ss_cold   # model against the transistors at one corner
 make flow                   # stock OpenROAD flow on trim_search
 make extract                # the layouts and their merged extractions
@@ -668,7 +805,7 @@ make layout-plot            # doc/figures/BLOCK_layout.png, needs $PYTHON_EXE wi
 make plots RUN="run V9"     # the figures of doc/figures but the layouts, installs matplotlib
 ```
 
-## 7 Tools
+## 8 Tools
 
 The project needs the commands below, which come with the machine image.
 
@@ -687,7 +824,7 @@ The project needs the commands below, which come with the machine image.
 image is missing. The Makefile stops at once if PDK_ROOT is unset, and
 `make layout-plot` if PYTHON_EXE is unset.
 
-## 8 Open items
+## 9 Open items
 
 signoff/pending holds one row, the op-amp's own row opamp_wiring. Its
 extracted wiring is 1,813 fF against the 1,118 fF that is half the first
@@ -722,21 +859,32 @@ under the 42 MHz that the plan budgets. Every row that depends on it is
 met, and the margin and test-mode rows leave no room to raise it with the
 compensation alone.
 
-The whole core is not drawn as one layout yet, and the third-order version
-with a 4-bit bank is later work.
+The whole core is not drawn as one layout yet.
 
-## 9 Layout of the repository
+The third-order version's 4-bit banks and their driver are simulated from
+their schematics, since no block is drawn for them yet. Its rows were run at
+the four corners, ss_hot_rclow and the three trim corners only. The
+crossings of section 4.4, the ADC drive bench, the model and the 300-seed
+offset run were not run on it. Its second bias tree is fed from the first
+one's mirror, so its two currents sit 9.6% under 20 µA at ss_cold (run
+B1). A bias tree with a third output would hold them within the first
+tree's 4.9%. The peaking at code 0000 at ss_hot_rclow is 0.447 dB of the
+0.5 dB row, the test-mode corner lies 0.094% from the normal-mode corner
+there against the tester's 0.1% guard, and the trimmed corner reaches
+1.7398 MHz of 1.76 MHz at ff_cold (all run V10).
+
+## 10 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
-| spice/ | one hand-written subcircuit per block, the passive network and the filter top |
+| spice/ | one hand-written subcircuit per block, the passive networks and the tops of both products |
 | layout/ | one Magic script per drawn block and the helpers they share |
 | rtl/ | trim_search and its co-simulation wrapper |
 | model/ | the real-number model of the filter and its corner meter |
 | flow/ | the stock-flow settings, constraints and timing script of trim_search |
-| benches/ | ngspice decks, the command benches, the fixture and the post scripts |
+| benches/ | ngspice decks, the command benches, the fixture and the post scripts; benches/third/ holds the third order's decks |
 | vantune/ | corner, THD, phase-margin and gain-margin extractors, the finger merge of the extractions, the ngspice runner and the tester's windows |
 | tests/ | Python tests, the logic benches, cases and planted faults |
-| signoff/ | sign-off configurations, locked limits and the pending list |
+| signoff/ | sign-off configurations of both products and the drawn blocks, each product's included cells, the second order's shared rows, locked limits and the pending list |
 | sweeps/ | the configurations of the crossing, distortion, drift and holding-tester runs outside CI |
 | doc/ | design review, design failures, the recorded attempts of open rows, figures and their generators |
