@@ -42,7 +42,7 @@ def main(run: Path, output: Path, label: str) -> None:
     axes[0, 0].legend(title="code", fontsize=8, loc="lower left")
     figure.suptitle(f"Third-order response at the sixteen codes, {label}", fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=72)
 
 
 if __name__ == "__main__":

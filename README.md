@@ -163,7 +163,7 @@ except the drift and yield plots.
 
 | Run | Command | Commit | Source | Date |
 |-----|---------|--------|--------|------|
-| V10 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/, both products) | V10COMMIT | every drawn block extracted, fingers merged; switch drivers and 4-bit banks schematic | 2026-12-25 |
+| V10 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/, both products) | 3cdbeff | every drawn block extracted, fingers merged; switch drivers and 4-bit banks schematic | 2026-12-25 |
 | V9 | `bash .ci/run` on a clean clone under a folder whose name holds capitals, with an empty HOME and CI=true (`make test`, every configuration in signoff/) | 32ef0bd | every drawn block extracted, fingers merged; switch driver schematic | 2026-12-25 |
 | V8 | the same command, 1,528 s of `make test` (section 4.1) | 0c694d9 | every drawn block extracted finger by finger; switch driver schematic | 2026-12-25 |
 | V7 | the same command | 2ccc70a | both op-amps extracted, other blocks schematic | 2026-12-25 |
@@ -182,6 +182,15 @@ except the drift and yield plots.
 | SN1 | `signoff sim signoff/third_order.toml ac` and `stb` at ss_hot_rclow with 0.25 to 4 pF added on each biquad summing node | 475c1dd with the added capacitors | the same | 2026-12-25 |
 | B1 | operating point of the third order with ammeters in the op-amps' bias lines, tt, ss_cold, ss_hot and ff_cold | a376022 with the ammeters | the same | 2026-12-25 |
 | M1 | `make offset300`, tt and ss_cold | netlists of 8da509e | string banks, first ADC switch | 2026-12-24 |
+
+In run V10, with both products, `make test` took 782 s on 8 cores. The
+configurations ran side by side: signoff/third_order.toml on three cores in
+756 s (711 s of rows and 44 s of its fault), signoff/vantune.toml on three
+in 564 s (436 s of rows and 127 s of faults), signoff/crossings.toml on two
+in 383 s, signoff/opamp.toml in 45 s and the four other drawn blocks' own
+configurations in 9 to 18 s each. Run V10 reproduced every figure of
+signoff/vantune.toml and signoff/crossings.toml from run V9, and the logic
+bench's checks rose from 669 to 761 with the directed bench of section 4.3.
 
 In run V9 `make test` took 392 s on 8 cores and the whole `.ci/run` 398 s.
 The configurations ran side by side: signoff/vantune.toml on five cores in
@@ -240,7 +249,7 @@ floating, held at 0 V and held at VDD.
 | flow_derate, early and late | ≥ 5% | 5% | no corner | flow, V9 |
 | setup_slow / setup_fast | ≥ 0 ns | 8.059 / 9.370 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V9 |
 | hold_slow / hold_fast | ≥ 0 ns | 0.254 / 0.124 ns | ss_100C_1v60 / ff_n40C_1v95 | flow, V9 |
-| logic_bench, failed checks of the search bench around the model | 0 | 0 of 669 | tt | model and RTL, V9 |
+| logic_bench, failed checks of the search bench around the model | 0 | 0 of 761 | tt | model and RTL, V10 |
 | logic_reset, outputs X or Z after reset | 0 | 0 of 2307 | tt | RTL, V9 |
 
 The project holds some figures of its own, listed in the next table (run
@@ -270,8 +279,9 @@ ff_cold. The response at codes 000, 100 and 111 is plotted in
 doc/figures/ac_response.png (doc/plot_response.py, run V9). The noise is an
 estimate from .noise, because ngspice has no periodic noise analysis.
 
-Five planted faults are patches that signoff applies to a copy, each listed
-in the next table with what catches it in run V9. The two bank faults
+Six planted faults are patches that signoff applies to a copy, each listed
+in the next table with what catches it in run V9, or in run V10 for the
+third order's. The two bank faults
 change the schematic and the drawing alike, so that LVS passes and only a
 row of the filter can catch them, and their copies rebuild the
 extractions (`make extract`).
@@ -283,6 +293,7 @@ extractions (`make extract`).
 | strobe directions exchanged in trim_search | tests/faults/strobe_direction_swapped.patch | signoff/vantune.toml | row logic_smoke |
 | input-pair row drawn with its gates exchanged | tests/faults/pair_row_gates_swapped.patch | signoff/opamp.toml | LVS |
 | one bit-0 unit of the loop bank left unstrapped | tests/faults/bank_unit_unstrapped.patch | signoff/resistor_bank.toml | LVS |
+| bit-0 part of the 4-bit bank left at the 3-bit bank's quarter unit | tests/faults/bank4_bit0_quarter_unit.patch | signoff/third_order.toml | row step_max (run V10) |
 
 ### 4.3 Model against the transistors
 
@@ -701,29 +712,29 @@ at 27 °C and 1.8 V. The op-amp, the bias trees and the test bus are their
 extractions and the 4-bit banks and their driver their schematics. The
 worst figure of each row from run V10 is given in the next table.
 
-| Row | Limit | Worst | Corner |
-|-----|-------|-------|--------|
-| trim_f3db, trimmed corner | 1.44 to 1.76 MHz | 1.7398 MHz | ff_cold |
-| trim_done, trim_in_range, trim_reload | 1, 0, 1 | met | every corner |
-| trim_mode_diff | at most 0.1% | 0.0943% | ss_hot_rclow |
-| f3db_code1000, tt only | 1.52 to 1.68 MHz | 1.6046 MHz | tt |
-| peak_0000, peak_1111 | at most 0.5 dB | 0.447 dB, 0.022 dB | ss_hot_rclow |
-| loss_2x, loss at twice the trimmed corner | at least 17 dB | 17.95 dB | ff_cold |
-| thd, 1 Vppd at 100 kHz | at most -60 dB | -77.8 dB | ss_cold |
-| pm, 24 loops | at least 55° | 60.3° (opamp2 differential, 1111) | ss_hot_rclow |
-| gm, 24 loops | at least 10 dB | 12.4 dB (opamp2 differential, 1111) | ss_cold |
-| cm_error | at most 25 mV | 8.9 mV | ss_cold |
-| offset, 30 seeds, mean and 3σ | at most 20 mV | 7.95 mV | ss_hot |
-| startup, startup_latched | at most 20 µs | 0.47 µs, 0.45 µs | ss_cold |
-| noise, tt only | at most 150 µVrms | 98.9 µVrms | tt |
-| supply, 1.8 V and 27 °C | at most 3.9 mA | 3.75 mA | ff |
-| reach_1111 | at most 1.707 MHz | 1.6033 MHz | ff_cold |
-| reach_0000 | at least 1.483 MHz | 1.9937 MHz | ss_hot |
-| step_min, step_max | at least 2.5%, at most 10.38% | 3.14%, 8.87% | ss_cold, ss_hot_rclow |
-| bank_ratio_low, bank_ratio_high | 0.9154 to 0.9246 | 0.91967 to 0.92024 | ss_hot, ff_cold |
-| summing_node_0000 | at most 9.8 pF | 6.37 pF | ff_cold |
-| held_low, held_high, trimmed once | 1.44 to 1.76 MHz | 1.5211 to 1.7402 MHz | tt, ff_trim_rclow |
-| logic_bench, logic_reset, logic_smoke, width 4 | 0 failures | 0 | RTL |
+| Row | Limit | Worst | Corner | Source |
+|-----|-------|-------|--------|--------|
+| trim_f3db, trimmed corner | 1.44 to 1.76 MHz | 1.7398 MHz | ff_cold | drawn blocks extracted, 4-bit banks schematic |
+| trim_done, trim_in_range, trim_reload | 1, 0, 1 | met | every corner | drawn blocks extracted, 4-bit banks schematic |
+| trim_mode_diff | at most 0.1% | 0.0943% | ss_hot_rclow | drawn blocks extracted, 4-bit banks schematic |
+| f3db_code1000, tt only | 1.52 to 1.68 MHz | 1.6046 MHz | tt | drawn blocks extracted, 4-bit banks schematic |
+| peak_0000, peak_1111 | at most 0.5 dB | 0.447 dB, 0.022 dB | ss_hot_rclow | drawn blocks extracted, 4-bit banks schematic |
+| loss_2x, loss at twice the trimmed corner | at least 17 dB | 17.95 dB | ff_cold | drawn blocks extracted, 4-bit banks schematic |
+| thd, 1 Vppd at 100 kHz | at most -60 dB | -77.8 dB | ss_cold | drawn blocks extracted, 4-bit banks schematic |
+| pm, 24 loops | at least 55° | 60.3° (opamp2 differential, 1111) | ss_hot_rclow | drawn blocks extracted, 4-bit banks schematic |
+| gm, 24 loops | at least 10 dB | 12.4 dB (opamp2 differential, 1111) | ss_cold | drawn blocks extracted, 4-bit banks schematic |
+| cm_error | at most 25 mV | 8.9 mV | ss_cold | drawn blocks extracted, 4-bit banks schematic |
+| offset, 30 seeds, mean and 3σ | at most 20 mV | 7.95 mV | ss_hot | drawn blocks extracted, 4-bit banks schematic |
+| startup, startup_latched | at most 20 µs | 0.47 µs, 0.50 µs | ss_cold, ss_hot | drawn blocks extracted, 4-bit banks schematic |
+| noise, tt only | at most 150 µVrms | 98.9 µVrms | tt | drawn blocks extracted, 4-bit banks schematic |
+| supply, 1.8 V and 27 °C | at most 3.9 mA | 3.75 mA | ff | drawn blocks extracted, 4-bit banks schematic |
+| reach_1111 | at most 1.707 MHz | 1.6033 MHz | ff_cold | drawn blocks extracted, 4-bit banks schematic |
+| reach_0000 | at least 1.483 MHz | 1.9937 MHz | ss_hot | drawn blocks extracted, 4-bit banks schematic |
+| step_min, step_max | at least 2.5%, at most 10.38% | 3.14%, 8.87% | ss_cold, ss_hot_rclow | drawn blocks extracted, 4-bit banks schematic |
+| bank_ratio_low, bank_ratio_high | 0.9154 to 0.9246 | 0.91967 to 0.92024 | ss_hot, ff_cold | 4-bit banks and driver, schematic |
+| summing_node_0000 | at most 9.8 pF | 6.37 pF | ff_cold | 4-bit banks and driver, schematic |
+| held_low, held_high, trimmed once | 1.44 to 1.76 MHz | 1.5211 to 1.7402 MHz | tt, ff_trim_rclow | drawn blocks extracted, 4-bit banks schematic |
+| logic_bench, logic_reset, logic_smoke, width 4 | 0 failures | 0 | RTL | RTL, Icarus |
 
 The biquad's summing node carries 6.37 pF at code 0000, more than the
 5.6 pF that the second-order filter allows. Its own row is 9.8 pF, because
