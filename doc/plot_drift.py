@@ -20,7 +20,7 @@ SUPPLIES = ((1.62, "1v62"), (1.8, "ref"), (1.98, "1v98"))
 
 def figures(log: Path) -> tuple[str, dict]:
     text = log.read_text()
-    held = re.search(r"^held code ([01]{3}), trimmed", text, re.MULTILINE)
+    held = re.search(r"^held code ([01]+), trimmed", text, re.MULTILINE)
     if held is None:
         raise SystemExit(f"{log}: no held code")
     values = {name: float(value) for name, value in

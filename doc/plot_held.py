@@ -4,7 +4,6 @@
 # Generator of doc/figures/third_order_held.png, from the command logs that
 # a signoff run leaves in build/signoff/third_order/spec/trim_once/CORNER.
 
-import re
 import sys
 from pathlib import Path
 
@@ -13,19 +12,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from plot_drift import figures
+
 CORNERS = ("tt", "ss_trim_rchigh", "ff_trim_rclow")
 CONDITIONS = (("ref", "27 C, 1.8 V\n(trimmed)"), ("cold", "-40 C"), ("hot", "125 C"),
               ("1v62", "1.62 V"), ("1v98", "1.98 V"))
-
-
-def figures(log: Path) -> tuple[str, dict]:
-    text = log.read_text()
-    held = re.search(r"^held code ([01]+), trimmed", text, re.MULTILINE)
-    if held is None:
-        raise SystemExit(f"{log}: no held code")
-    values = {name: float(value) for name, value in
-              re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
-    return held.group(1), values
 
 
 def main(run: Path, output: Path, label: str) -> None:
