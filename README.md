@@ -136,14 +136,28 @@ The tester's thresholds are given in the next table.
 | below 1.4415 MHz  | too_low |
 
 The thresholds lie 0.1% inside the 1.44 to 1.76 MHz of the trimmed-corner
-rows. The reading on the test bus can differ from the normal-mode corner by
-up to 0.1% (row trim_mode_diff), and the normal-mode corner itself moves by
-0.02 to 0.05% between the ADC sampler closed and open, so no reading can
-equal it in both states. With the window guarded by that accuracy, a
-reading inside it always belongs to a normal-mode corner inside the rows,
-and every reading outside the rows still raises a strobe. The guarded
-window is 22.0% wide against a largest step of 15.3%. The thresholds are
-defined once, in vantune/tester.py, for the trim, model and logic benches.
+rows. The tester reads with the ADC sampler open, and the reading then
+differs from the normal-mode corner by up to 0.1% (row trim_mode_diff). A
+reading taken with the sampler closed differs by more than 0.1% at ss,
+1.62 V, 125 °C. The normal-mode corner itself moves by 0.02 to 0.05%
+between the sampler closed and open, so no reading can equal it in both
+states. With the window guarded by the 0.1%, a reading inside it belongs
+to a normal-mode corner inside the rows, and every reading outside the
+rows still raises a strobe.
+
+The 0.1% and the guard hold without device mismatch. With device mismatch
+at ss, 1.62 V, -40 °C the reading differs from the same die's normal-mode
+corner by more than 0.1% on some dies, so the guard does not cover every
+die there. At 1.62 V and -40 °C each bus line conducts through its lvt
+NMOS alone, whose resistance follows the line's DC level. The input lines
+sit at the source's VDD/2, but the output lines sit at the op-amps' output
+common mode, which mismatch moves. The four lines then no longer cancel in
+the tester's out/in ratio, and the error takes the sign of the
+common-mode error.
+
+The guarded window is 22.0% wide against a largest step of 15.3%. The
+thresholds are defined once, in vantune/tester.py, for the trim, model and
+logic benches.
 
 ## 4 Results
 
@@ -267,7 +281,7 @@ V9). The rows of the drawn blocks' own configurations are in section 5.
 | bank_ratio_low / _high, R2/R over the eight codes | 0.7071 ±0.5% | 0.7063 / 0.7083 | ss_hot / ff_cold | drawn banks and switch-driver schematic, V9 |
 | summing_node_000, first op-amp input at code 000 | ≤ 5.6 pF | 5.37 pF | ff_cold | drawn banks and switch-driver schematic, V9 |
 | startup_latched, start from the latched state | ≤ 20 µs | 0.57 µs | ss_hot | every drawn block, V9 |
-| trim_mode_diff, test-mode against normal-mode corner | ≤ 0.1% | 0.087% | ss_hot | every drawn block, V9 |
+| trim_mode_diff, test-mode reading with the ADC sampler open against normal-mode corner | ≤ 0.1% | 0.087% | ss_hot | every drawn block, V9 |
 | trim_reload, code after reset and reload | 1 | 1 | all | every drawn block, V9 |
 | kick_settle, sampler closed onto capacitors reset to VCM, time to 0.88 mV | ≤ 100 ns | 19.4 ns | ss_hot | every drawn block, V9 |
 | logic_smoke, failed checks of the logic smoke bench | 0 | 0 | no corner | RTL, V9 |
@@ -491,10 +505,11 @@ The analog test bus is shared on the microcontroller, so the trim and
 offset benches run the filter in normal mode with the bus floating, and
 with every line held at 0 V and at VDD through 100 Ω by another block. The
 normal-mode corner, THD and offset rows take the worst of the three, and
-trim_mode_diff compares the test-mode reading with the normal-mode corner
-in all six states of the bus and the ADC sampler. In run V9 the bus state
-moved the normal-mode corner by under 0.0001% over the four corners and
-the nine kept crossings (figure trim.bus_shift_pct).
+trim_mode_diff compares the test-mode reading, taken with the ADC sampler
+open, with the normal-mode corner in all six states of the bus and the
+sampler. In run V9 the bus state moved the normal-mode corner by under
+0.0001% over the four corners and the nine kept crossings (figure
+trim.bus_shift_pct).
 
 With lvt bus gates the off PMOS of a line held at VDD leaked about 20 µA
 at fs, 1.62 V, 125 °C with low R and C (an operating point of run V5's
@@ -860,9 +875,10 @@ C. The summing node carries 5.37 pF of its 5.6 pF at ff_cold (all run V9).
 
 The test bus's own row sees the drawing without device mismatch. With 30
 mismatch seeds at tt on its extraction (run MX1) the four lines spread by
-0.004 to 0.021%, σ 0.005%, against the row's 0.01%, and that spread adds
-to the tester's reading error, whose worst is 0.096% of the 0.1% guard. No
-row holds the spread with mismatch yet.
+0.004 to 0.021%, σ 0.005%, against the row's 0.01%. That run holds all
+four lines at one level, so it cannot see the output lines follow the
+output common mode, which takes the tester's reading past its 0.1% guard
+under mismatch (section 3.2). No row holds the reading with mismatch.
 
 The op-amp's unity-gain frequency at ss_hot is 36.4 MHz into the
 characterisation load and 34.0 MHz into its banks at code 000 (run V9),
