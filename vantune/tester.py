@@ -43,9 +43,8 @@ def parse_window(text: str) -> Window:
 # Read with the ADC sampler open and without device mismatch, the test-mode
 # reading sits at most 0.1% (trim_mode_diff) off the normal-mode corner, so
 # the tester strobes 0.1% inside the rows. Such a reading just inside the
-# guarded window belongs to a corner inside the rows. A closed sampler at
-# ss, 1.62 V, 125 C, or mismatch at ss, 1.62 V, -40 C, takes some readings
-# past the 0.1%.
+# guarded window belongs to a corner inside the rows. A closed sampler or
+# device mismatch can take the reading further off (datasheet section 3.2).
 GUARDED = Window(1.4415e6, 1.7582e6)
 
 # 4-bit product trimmed once at room temperature

@@ -876,9 +876,8 @@ C. The summing node carries 5.37 pF of its 5.6 pF at ff_cold (all run V9).
 The test bus's own row sees the drawing without device mismatch. With 30
 mismatch seeds at tt on its extraction (run MX1) the four lines spread by
 0.004 to 0.021%, σ 0.005%, against the row's 0.01%. That run holds all
-four lines at one level, so it cannot see the output lines follow the
-output common mode, which takes the tester's reading past its 0.1% guard
-under mismatch (section 3.2). No row holds the reading with mismatch.
+four lines at one level, so it cannot see the reading error under mismatch
+of section 3.2. No row holds the reading with mismatch.
 
 The op-amp's unity-gain frequency at ss_hot is 36.4 MHz into the
 characterisation load and 34.0 MHz into its banks at code 000 (run V9),
