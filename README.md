@@ -777,12 +777,14 @@ make trim                   # tt; also CORNER=ss_cold, ss_hot or ff_cold
 make test
 ```
 
-The trim bench prints the searched and reloaded codes as three bits (100),
+The trim bench writes the searched and reloaded codes as three bits (100),
 the pins after every strobe, the test-mode corner, the normal-mode corners
-in every state of the ADC sampler and the test bus, the flags and THD. An
-unknown corner name fails at once with the list of known ones. Both
-commands run from a checkout at any path (run C1 used a folder whose name
-holds capitals, which ngspice's d_cosim model would otherwise lowercase).
+in every state of the ADC sampler and the test bus, the flags and THD to
+its run folder's log, build/signoff/vantune.sim.trim/spec/trim/tt/command.log
+at tt. The terminal shows one summary line and the rows. An unknown
+corner name fails at once with the list of known ones. Both commands run
+from a checkout at any path (run C1 used a folder whose name holds
+capitals, which ngspice's d_cosim model would otherwise lowercase).
 `make test` builds the co-simulation image, the layouts and their merged
 extractions, synthesises the logic, runs the Python tests and `signoff run`
 on every configuration in signoff/, then prints the pending list. The
