@@ -44,7 +44,7 @@ def parse_window(text: str) -> Window:
 # reading sits at most 0.1% (trim_mode_diff) off the normal-mode corner, so
 # the tester strobes 0.1% inside the rows. Such a reading just inside the
 # guarded window belongs to a corner inside the rows. A closed sampler or
-# device mismatch can take the reading further off (datasheet section 3.2).
+# device mismatch can take the reading further off (Vantune, section 3.2).
 GUARDED = Window(1.4415e6, 1.7582e6)
 
 # 4-bit product trimmed once at room temperature
